@@ -1,0 +1,83 @@
+* ============================================================================
+* comparator.spice : PMOS-input StrongARM latch with SR latch
+* ============================================================================
+
+.subckt comparator VDD VSS INP INN CLK EN OUTP OUTN
+
+* ----------------------------------------------------------------------------
+* Evaluate gating
+* ----------------------------------------------------------------------------
+* clock inverter
+XMCKN  CLKB  CLK   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum logic
+XMCKP  CLKB  CLK   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ balanced edges
+
+* EVALB = NAND(CLKB, EN)
+XMGN1  EVALB CLKB  GMID  VSS  sg13_lv_nmos w=2u   l=0.13u ng=2  $ stacked, sharp fall
+XMGN2  GMID  EN    VSS   VSS  sg13_lv_nmos w=2u   l=0.13u ng=2  $ stacked, sharp fall
+XMGP1  EVALB CLKB  VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=2  $ drives the reset gates
+XMGP2  EVALB EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=2  $ drives the reset gates
+
+* ----------------------------------------------------------------------------
+* StrongARM
+* ----------------------------------------------------------------------------
+* A small tail current keeps the pair near weak inversion and stretches the
+* integration, so the gain ahead of the latch is high and the latch devices
+* add little offset. The decision time is traded for it (6.4 ns for 100 uV
+* at ss_hot).
+XMT    TAIL  EVALB VDD   VDD  sg13_lv_pmos w=2u   l=1u    ng=1  $ 46 uA at tt
+
+* input pair
+XMIP   DA    INP   TAIL  TAIL sg13_lv_pmos w=16u  l=0.4u  ng=4  $ area for offset
+XMIN   DB    INN   TAIL  TAIL sg13_lv_pmos w=16u  l=0.4u  ng=4  $ area for offset
+
+* cross-coupled PMOS
+XMXA   LN    LP    DA    VDD  sg13_lv_pmos w=6u   l=0.5u  ng=2  $ body on VDD raises Vth
+XMXB   LP    LN    DB    VDD  sg13_lv_pmos w=6u   l=0.5u  ng=2  $ body on VDD raises Vth
+
+* cross-coupled NMOS
+XMLA   LN    LP    VSS   VSS  sg13_lv_nmos w=2u   l=1u    ng=2  $ long and weak for offset
+XMLB   LP    LN    VSS   VSS  sg13_lv_nmos w=2u   l=1u    ng=2  $ long and weak for offset
+
+* reset to ground
+XMRDA  DA    EVALB VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ clears in under 1 ns
+XMRDB  DB    EVALB VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ clears in under 1 ns
+XMRLN  LN    EVALB VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ clears in under 1 ns
+XMRLP  LP    EVALB VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ clears in under 1 ns
+
+* ----------------------------------------------------------------------------
+* SR latch
+* ----------------------------------------------------------------------------
+* The latch nodes are buffered so that their load does not depend on the last
+* decision, which would otherwise add hysteresis. The weak NMOS puts the
+* switching point above the common mode at which LP and LN start to split.
+XMBPN  SETB  LP    VSS   VSS  sg13_lv_nmos w=0.3u l=0.4u  ng=1  $ high threshold
+XMBPP  SETB  LP    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ high threshold
+XMBNN  RSTB  LN    VSS   VSS  sg13_lv_nmos w=0.3u l=0.4u  ng=1  $ high threshold
+XMBNP  RSTB  LN    VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ high threshold
+
+* NAND latch, holds while SETB and RSTB are high
+XMSP1  OUTP  SETB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives a flip-flop input
+XMSP2  OUTP  OUTN  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives a flip-flop input
+XMSN1  OUTP  SETB  SNN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ stacked pair
+XMSN2  SNN   OUTN  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ stacked pair
+
+XMRP1  OUTN  RSTB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives a flip-flop input
+XMRP2  OUTN  OUTP  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives a flip-flop input
+XMRN1  OUTN  RSTB  RNN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ stacked pair
+XMRN2  RNN   OUTP  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ stacked pair
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+Cw_evalb  EVALB VSS 2f    $ gate line to tail and resets
+Cw_tail   TAIL  VSS 2f    $ tail strap
+Cw_da     DA    VSS 1f    $ integrating node
+Cw_db     DB    VSS 1f    $ integrating node
+Cw_ln     LN    VSS 1f    $ latch node
+Cw_lp     LP    VSS 1f    $ latch node
+Cw_setb   SETB  VSS 0.5f  $ buffer to latch
+Cw_rstb   RSTB  VSS 0.5f  $ buffer to latch
+Cw_outp   OUTP  VSS 1f    $ output route
+Cw_outn   OUTN  VSS 1f    $ output route
+
+.ends comparator

@@ -21,7 +21,7 @@ Vinp     inp_src 0 sin(0.6 {amplitude/2} {fin})
 Vinn     inn_src 0 sin(0.6 {-amplitude/2} {fin})
 
 .control
-tran 50p 8650n
+tran 0.5n 8650n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata adc.dat v(track) v(valid) v(vinp) v(vinn) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd) i(vvdd) v(vrefp) i(vvrefp) v(vrefn) i(vvrefn) v(ibias)

@@ -30,7 +30,7 @@ Vinn     inn_src 0 pwl(0 {0.6-v0/2}
 + {tstart+tfast+2*tslow-tstep} {0.6-v2/2} {tstart+tfast+2*tslow-tstep+1n} {0.6-v3/2})
 
 .control
-tran 50p 6650n
+tran 0.5n 6650n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata adc.dat v(track) v(valid) v(vinp) v(vinn) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(vdd) i(vvdd) v(vrefp) i(vvrefp) v(vrefn) i(vvrefn) v(ibias)

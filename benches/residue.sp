@@ -1,0 +1,165 @@
+residue: residue gain and settling of the DAC and residue amplifier
+* ==========================================================================
+* residue.sp
+* Residue gain and settling through one conversion
+* ==========================================================================
+
+.include spice/sampling_switch.spice
+.include spice/cdac.spice
+.include spice/residue_amp.spice
+.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
+
+* --------------------------------------------------------------------------
+* Parameters
+* --------------------------------------------------------------------------
+* The coarse code stays at D1 = 32, so VINP - VINN = 12.5 mV + r leaves the
+* residue r. One step is 25 ns fast and 100 ns slow.
+.param fast    = 1
+.param r       = 12.5m
+.param step    = {25n*fast + 100n*(1-fast)}
+.param edge    = 100p
+.param tsample = 10n
+.param tcoarse = {tsample + 2*step}
+.param tamp    = {tcoarse + 6*step}
+.param thold   = {tamp + 3*step}
+.param tres    = {tamp + 4*step}
+.param tfine   = {tres + 2*step}
+.param tstop   = {tfine + 2n}
+
+* --------------------------------------------------------------------------
+* Supplies, references, bias and input
+* --------------------------------------------------------------------------
+Vdd      VDD      0        {vdd}
+Vdda     VDDA     0        {vdd}
+Vrp      rp       0        1.0
+Rrp      rp       VREFP    50
+Vrn      rn       0        0.2
+Rrn      rn       VREFN    50
+Ibias    0        IBIAS    10u
+Rbias    IBIAS    0        1meg
+Vinp     inp      0        {0.6 + 0.5*(12.5m + r)}
+Rinp     inp      VINP     50
+Vinn     inn      0        {0.6 - 0.5*(12.5m + r)}
+Rinn     inn      VINN     50
+Vfast    fs       0        {fast*vdd}
+Rfast    fs       FAST     50
+
+* --------------------------------------------------------------------------
+* Phases
+* --------------------------------------------------------------------------
+* RESAMPLE is high for the first 2 ns so that X starts defined.
+Vtrack   trk      0  pwl(0 0  {tsample} 0  {tsample+edge} {vdd}  {tcoarse} {vdd}  {tcoarse+edge} 0)
+Vres     res      0  pwl(0 {vdd}  2n {vdd}  {2n+edge} 0  {tres} 0  {tres+edge} {vdd}  {tfine} {vdd}  {tfine+edge} 0)
+Vamp     amp      0  pwl(0 0  {tamp} 0  {tamp+edge} {vdd}  {tres} {vdd}  {tres+edge} 0)
+Vhold    hld      0  pwl(0 0  {thold} 0  {thold+edge} {vdd}  {tfine} {vdd}  {tfine+edge} 0)
+Vshift   sft      0  pwl(0 0  {tamp} 0  {tamp+edge} {vdd}  {tres} {vdd}  {tres+edge} 0)
+Vcode5   c5       0  {vdd}
+Vcode0   c0       0  0
+Rtrack   trk      TRACK     50
+Rres     res      RESAMPLE  50
+Ramp     amp      AMPLIFY   50
+Rhold    hld      HOLD      50
+Rshift   sft      SHIFT     50
+Rcode5   c5       CODE5     50
+Rcode4   c0       CODE4     50
+Rcode3   c0       CODE3     50
+Rcode2   c0       CODE2     50
+Rcode1   c0       CODE1     50
+Rcode0   c0       CODE0     50
+
+* --------------------------------------------------------------------------
+* Blocks
+* --------------------------------------------------------------------------
+Xswitch VDD 0 VINP VINN VREFP VREFN VTOP TRACK RESAMPLE XP XN
++ BPP0 BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPN0 BPN1 BPN2 BPN3 BPN4 BPN5 BPN6
++ sampling_switch
+
+Xdac VDD 0 VREFP VREFN XP XN
++ BPP0 BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPN0 BPN1 BPN2 BPN3 BPN4 BPN5 BPN6
++ AOP AON TRACK RESAMPLE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 SHIFT cdac
+
+Xamp VDDA 0 IBIAS FAST XP XN AOP AON VREFP VREFN VTOP AMPLIFY HOLD residue_amp
+
+* comparator input pair as a stand-in load
+Xkp1     VDD      XP       VDD      VDD      sg13_lv_pmos w=8u l=0.13u
+Xkp2     VDD      XP       VDD      VDD      sg13_lv_pmos w=8u l=0.13u
+Xkn1     VDD      XN       VDD      VDD      sg13_lv_pmos w=8u l=0.13u
+Xkn2     VDD      XN       VDD      VDD      sg13_lv_pmos w=8u l=0.13u
+
+* --------------------------------------------------------------------------
+* Runs and figures
+* --------------------------------------------------------------------------
+* Four residues, each one conversion up to the end of RESAMPLE, where the
+* DAC takes the output. Settling is timed from AMPLIFY rising to the last
+* exit from a 1% band about the value at the end of AMPLIFY.
+* phase times in ns, read once from the operating point
+Vtamp    ptamp    0        {tamp*1e9}
+Vtres    ptres    0        {tres*1e9}
+Vtfine   ptfine   0        {tfine*1e9}
+
+.control
+save v(aop) v(aon) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine)
+op
+let ta = v(ptamp)*1e-9
+let tr = v(ptres)*1e-9
+let tf = v(ptfine)*1e-9
+let tend = tf + 0.5e-9
+set tamp = "$&ta"
+set tres = "$&tr"
+set tfine = "$&tf"
+set tend = "$&tend"
+foreach k 1 2 3 4
+  if $k = 1
+    alterparam r = 0.0125
+  end
+  if $k = 2
+    alterparam r = -0.0125
+  end
+  if $k = 3
+    alterparam r = 0.0255
+  end
+  if $k = 4
+    alterparam r = -0.0255
+  end
+  reset
+  tran 20p $tend 0 0.2n
+  linearize
+  let vd = v(aop) - v(aon)
+  let n = vector(length(time))
+  let kamp = floor($tamp/20p)
+  let kres = floor($tres/20p)
+  let kfine = floor($tfine/20p)
+  let vend = vd[kfine]
+  let vamp = vd[kres]
+  let outside = (abs(vd - vamp) gt 0.01*abs(vamp)) * (n lt kres) * (n ge kamp)
+  let ts = (vecmax(outside*n) + 1 - kamp)*20e-3
+  set vend$k = "$&vend"
+  set tset$k = "$&ts"
+  if $k = 1
+    let k10 = floor(10n/20p)
+    let isum = mean(i(vdda)[k10,kfine])
+    let vsum = mean(v(vdda)[k10,kfine])
+    let ia = -isum*1e6
+    let pa = -isum*vsum*1e3
+    set iamp = "$&ia"
+    set pamp = "$&pa"
+  end
+end
+
+let gain = ($vend1 - $vend2)/0.025
+let gain_wide = ($vend3 - $vend4)/0.051
+let settling = $tset1
+if $tset2 > $tset1
+  let settling = $tset2
+end
+let offset = 1000*($vend1 + $vend2)/2
+echo "gain = $&gain"
+echo "gain_wide = $&gain_wide"
+echo "settling_ns = $&settling"
+echo "output_offset_mv = $&offset"
+echo "vout_high_v = $vend3"
+echo "vout_low_v = $vend4"
+echo "amp_current_ua = $iamp"
+echo "amp_power_mw = $pamp"
+.endc
+.end

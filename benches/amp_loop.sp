@@ -194,7 +194,9 @@ Xkni   xni    VDD    comparator_load
 * The amplifier inputs and the CMFB node hold charge only. Ideal servos
 * reach them through 1 GH, which is an open circuit from a few Hz up, so
 * they fix the operating point (outputs at the target, common mode at
-* 0.543 V, inputs at VTOP) and leave the loops untouched.
+* 0.543 V, inputs at VTOP) and leave the loops untouched. The servos are
+* clamped to 0..1.2 V because unclamped ones let the slow-setting operating
+* point converge hundreds of volts off.
 Espa   svpa   0      value={max(0, min(1.2, 0.3+0.5*(V(aopa)-V(aona)-V(tgt))))}
 Esna   svna   0      value={max(0, min(1.2, 0.3-0.5*(V(aopa)-V(aona)-V(tgt))))}
 Lspa   svpa   spa    1e9
@@ -216,6 +218,7 @@ Lsnd   svnd   snd    1e9
 Ecmd   svcd   0      value={max(0, min(1.2, 0.37+5*(0.5*(V(aopd)+V(aond))-0.543)))}
 Lcmd   svcd   cfd    1e9
 
+* 10 Tohm on every node helps the operating point and draws under 0.1 pA.
 .options num_threads=1 rshunt=1e13
 .save v(spa) v(sna) v(inpa) v(inna) v(aopa) v(aona) i(vdpa) i(vdna)
 .save v(sph) v(snh) v(inph) v(innh) i(vdph) i(vdnh)
@@ -314,7 +317,8 @@ let pcd = 180+(cph(cd)-cph(cd)[0])*180/pi
 let mci = mag(ci)
 let pci = 180+(cph(ci)-cph(ci)[0])*180/pi
 
-* every loop must start as negative feedback (real part above zero)
+* every loop must start as negative feedback, so the smallest real part
+* of the loop gains at the lowest frequency must be positive
 let lowsign = real(ta[0])
 if real(th[0]) < lowsign
   let lowsign = real(th[0])
@@ -356,6 +360,9 @@ end
 let cmpm = cm_pm_amplify_deg
 if cm_pm_hold_deg < cmpm
   let cmpm = cm_pm_hold_deg
+end
+if cm_pm_detached_deg < cmpm
+  let cmpm = cm_pm_detached_deg
 end
 if cm_pm_idle_deg < cmpm
   let cmpm = cm_pm_idle_deg

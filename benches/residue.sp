@@ -9,6 +9,10 @@ residue: residue gain and settling of the DAC and residue amplifier
 .include spice/residue_amp.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 
+* The 1 Tohm shunt lets the operating point of the sampling switch converge
+* at ss_cold. It leaks 0.3 pA from X and the amplifier inputs, which moves
+* a held residue by less than 0.001 LSB.
+
 * --------------------------------------------------------------------------
 * Parameters
 * --------------------------------------------------------------------------
@@ -24,11 +28,11 @@ residue: residue gain and settling of the DAC and residue amplifier
 .param thold   = {tamp + 3*step}
 .param tres    = {tamp + 4*step}
 .param tfine   = {tres + 2*step}
-.param tstop   = {tfine + 2n}
 
 * --------------------------------------------------------------------------
 * Supplies, references, bias and input
 * --------------------------------------------------------------------------
+* The amplifier has a supply of its own, so that its current can be read.
 Vdd      VDD      0        {vdd}
 Vdda     VDDA     0        {vdd}
 Vrp      rp       0        1.0

@@ -1,7 +1,6 @@
 amp_loop: residue amplifier differential and common-mode loop gain
 * ==========================================================================
-* amp_loop.sp
-* Residue amplifier loop gain and phase margins
+* amp_loop.sp   Residue amplifier loop gain and phase margins
 * ==========================================================================
 
 * The loops are opened between the two halves of residue_amp, at the

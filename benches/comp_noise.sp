@@ -1,6 +1,6 @@
 comparator input-referred noise, estimate from .noise
 * ============================================================================
-* comp_noise.sp : comparator noise estimated from .noise
+* comp_noise.sp   Comparator noise estimated from .noise
 * ============================================================================
 * ngspice has no periodic noise analysis, so the figure is an estimate. The
 * input-referred density of the StrongARM held in its integration phase is

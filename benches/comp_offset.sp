@@ -1,6 +1,6 @@
 comparator input offset, binary search on one mismatch sample
 * ============================================================================
-* comp_offset.sp : comparator input offset by binary search
+* comp_offset.sp   Comparator input offset by binary search
 * ============================================================================
 
 .include ../spice/comparator.spice

@@ -1,6 +1,6 @@
 comparator decision time for a 100 uV input
 * ============================================================================
-* comp_speed.sp : comparator decision time at 100 uV
+* comp_speed.sp   Comparator decision time at 100 uV
 * ============================================================================
 
 .include ../spice/comparator.spice

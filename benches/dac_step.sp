@@ -1,7 +1,6 @@
 dac_step: sampling switch and DAC through one sample and a full-scale code step
 * ============================================================================
-* dac_step.sp
-* Tracking, top-plate excursion and DAC settling
+* dac_step.sp   Tracking, top-plate excursion and DAC settling
 * ============================================================================
 
 .include spice/sampling_switch.spice

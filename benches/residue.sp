@@ -1,7 +1,6 @@
 residue: residue gain and settling of the DAC and residue amplifier
 * ==========================================================================
-* residue.sp
-* Residue gain and settling through one conversion
+* residue.sp   Residue gain and settling through one conversion
 * ==========================================================================
 
 .include spice/sampling_switch.spice

@@ -1,7 +1,6 @@
 switch_soa: device voltage limits of the sampling switch at full-scale input
 * ============================================================================
-* switch_soa.sp
-* Kit voltage-limit check of the sampling switch
+* switch_soa.sp   Kit voltage-limit check of the sampling switch
 * ============================================================================
 
 .include spice/sampling_switch.spice

@@ -52,7 +52,8 @@ severity, the fix taken into the design and the run that covers it.
      - moderate
      - Top plates at VTOP = 0.3 V from a divider of the references. X stays within
        -0.05 V and 0.75 V.
-     - adc_slow end points at every corner; dac_step x_min_v and x_max_v
+     - adc_slow end points at every corner; dac_step x_min_v, which still reaches
+       -0.10 V and is listed in signoff/pending
    * - 5
      - The bootstrapped gate reaches about 2.3 V at ff_cold, beyond the 1.6 V limits
        of the lv devices, which the first rule did not name in full.
@@ -66,7 +67,7 @@ severity, the fix taken into the design and the run that covers it.
      - moderate
      - VALID is raised only by the edge that takes the last fine decision. Reset holds
        TRACK low, the amplifier in reset and EN low.
-     - startup; logic bench (not built yet, listed)
+     - startup; logic_bench, reset in mid-conversion
    * - 7
      - The residue gain errors added up to the whole 3% limit.
      - moderate
@@ -140,7 +141,8 @@ design as follows.
      - HOLD rises one step before AMPLIFY falls and stays high to the end of
        RESAMPLE. Both come straight from flip-flops, so the reset never depends on
        two edges crossing.
-     - residue gain rows; logic bench (not built yet, listed)
+     - residue gain rows; logic_bench checks that HOLD is high the step before
+       AMPLIFY falls; planted fault hold_with_resample
    * - 16
      - A start-up that leaves the amplifier stuck gives D2 of about 32 every time, so
        all four codes agree and the start-up row passes with codes 8 LSB off.

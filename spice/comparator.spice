@@ -1,5 +1,5 @@
 * ============================================================================
-* comparator.spice : PMOS-input StrongARM latch with SR latch
+* comparator.spice   PMOS-input StrongARM latch with SR latch
 * ============================================================================
 
 .subckt comparator VDD VSS INP INN CLK EN OUTP OUTN

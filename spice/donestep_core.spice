@@ -1,5 +1,5 @@
 * ============================================================================
-* donestep_core.spice   Analog core: switches, DAC, comparator, residue amp
+* donestep_core.spice   Analog core of the four leaf blocks
 * ============================================================================
 
 .subckt donestep_core VDD VSS VINP VINN VREFP VREFN IBIAS CLK TRACK RESAMPLE

@@ -1,6 +1,5 @@
 * ==========================================================================
-* residue_amp.spice
-* Gain-boosted folded-cascode residue amplifier with SC CMFB
+* residue_amp.spice   Gain-boosted folded-cascode residue amplifier with SC CMFB
 * ==========================================================================
 
 * The amplifier core and its switch network are separate subcircuits so

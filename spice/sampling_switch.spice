@@ -1,6 +1,5 @@
 * ============================================================================
-* sampling_switch.spice
-* Bootstrapped bottom-plate sampling switches and VTOP divider
+* sampling_switch.spice   Bootstrapped bottom-plate sampling switches and VTOP divider
 * ============================================================================
 
 .subckt sampling_switch VDD VSS VINP VINN VREFP VREFN VTOP TRACK RESAMPLE XP XN

@@ -14,23 +14,23 @@
 * past the rails at ff_cold, beyond the 1.6 V device limit.
 
 * open two gates after TRACK and RESAMPLE are both low, close 0.6 ns after either rises
-Xtop_idle_p1            top_idle_s1        TRACK              VDD              VDD            sg13_lv_pmos w=0.9u   l=0.13u
-Xtop_idle_p2            top_idle           RESAMPLE           top_idle_s1      VDD            sg13_lv_pmos w=0.9u   l=0.13u
-Xtop_idle_n1            top_idle           TRACK              VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xtop_idle_n2            top_idle           RESAMPLE           VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xtop_delay1_p           top_delay_1        top_idle           VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u
-Xtop_delay1_n           top_delay_1        top_idle           VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xtop_delay1_load        top_delay_1        VSS                cap_cmim w=5u l=5u  $ 38 fF delay load
-Xtop_delay2_p           top_idle_late      top_delay_1        VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u
-Xtop_delay2_n           top_idle_late      top_delay_1        VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xtop_enable_p1          top_enable_s1      top_idle           VDD              VDD            sg13_lv_pmos w=0.9u   l=0.13u
-Xtop_enable_p2          top_enable         top_idle_late      top_enable_s1    VDD            sg13_lv_pmos w=0.9u   l=0.13u
-Xtop_enable_n1          top_enable         top_idle           VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xtop_enable_n2          top_enable         top_idle_late      VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xtop_buffer1_p          top_disable        top_enable         VDD              VDD            sg13_lv_pmos w=1u     l=0.13u
-Xtop_buffer1_n          top_disable        top_enable         VSS              VSS            sg13_lv_nmos w=0.5u   l=0.13u
+Xtop_idle_p1            top_idle_s1        TRACK              VDD              VDD            sg13_lv_pmos w=0.9u   l=0.13u  $ 0.9u in a stack of two, rise matches fall
+Xtop_idle_p2            top_idle           RESAMPLE           top_idle_s1      VDD            sg13_lv_pmos w=0.9u   l=0.13u  $ NOR2 stack device
+Xtop_idle_n1            top_idle           TRACK              VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ small NOR2 pull-down
+Xtop_idle_n2            top_idle           RESAMPLE           VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ small NOR2 pull-down
+Xtop_delay1_p           top_delay_1        top_idle           VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u  $ sets the turn-on delay with the load
+Xtop_delay1_n           top_delay_1        top_idle           VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ off edge untimed, top_idle acts alone
+Xtop_delay1_load        top_delay_1        VSS                cap_cmim w=5u l=5u                                             $ 38 fF delay load
+Xtop_delay2_p           top_idle_late      top_delay_1        VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u  $ small inverter, squares the slow edge
+Xtop_delay2_n           top_idle_late      top_delay_1        VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ inverter pull-down
+Xtop_enable_p1          top_enable_s1      top_idle           VDD              VDD            sg13_lv_pmos w=0.9u   l=0.13u  $ 0.9u in a stack of two, rise matches fall
+Xtop_enable_p2          top_enable         top_idle_late      top_enable_s1    VDD            sg13_lv_pmos w=0.9u   l=0.13u  $ NOR2 stack device
+Xtop_enable_n1          top_enable         top_idle           VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ small NOR2 pull-down, turn-off path
+Xtop_enable_n2          top_enable         top_idle_late      VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ small NOR2 pull-down
+Xtop_buffer1_p          top_disable        top_enable         VDD              VDD            sg13_lv_pmos w=1u     l=0.13u  $ drives 3u of top_buffer2
+Xtop_buffer1_n          top_disable        top_enable         VSS              VSS            sg13_lv_nmos w=0.5u   l=0.13u  $ half the PMOS, equal edges
 Xtop_buffer2_p          top_gate           top_disable        VDD              VDD            sg13_lv_pmos w=2u     l=0.13u  $ drives 32u of top switch
-Xtop_buffer2_n          top_gate           top_disable        VSS              VSS            sg13_lv_nmos w=1u     l=0.13u
+Xtop_buffer2_n          top_gate           top_disable        VSS              VSS            sg13_lv_nmos w=1u     l=0.13u  $ top_gate falls in 0.16 ns at tt
 
 * ----------------------------------------------------------------------------
 * Bottom-plate switch timing
@@ -38,28 +38,28 @@ Xtop_buffer2_n          top_gate           top_disable        VSS              V
 
 * bottom_on follows TRACK, so the bottom switches close about 0.3 ns after the
 * top switches and open 0.3 to 0.4 ns after them
-Xtrack_invert_p         track_b            TRACK              VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u
-Xtrack_invert_n         track_b            TRACK              VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xbottom_delay1_p        bottom_delay_1     track_b            VDD              VDD            sg13_lv_pmos w=0.3u   l=0.13u
-Xbottom_delay1_n        bottom_delay_1     track_b            VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xbottom_delay1_load     bottom_delay_1     VSS                cap_cmim w=5u l=5u  $ 38 fF delay load
-Xbottom_delay2_p        track_b_late       bottom_delay_1     VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u
-Xbottom_delay2_n        track_b_late       bottom_delay_1     VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xbottom_buffer_p        bottom_on          track_b_late       VDD              VDD            sg13_lv_pmos w=1u     l=0.13u
-Xbottom_buffer_n        bottom_on          track_b_late       VSS              VSS            sg13_lv_nmos w=0.5u   l=0.13u
+Xtrack_invert_p         track_b            TRACK              VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u  $ small inverter, light load on TRACK
+Xtrack_invert_n         track_b            TRACK              VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ inverter pull-down
+Xbottom_delay1_p        bottom_delay_1     track_b            VDD              VDD            sg13_lv_pmos w=0.3u   l=0.13u  $ weak, sets the turn-on delay
+Xbottom_delay1_n        bottom_delay_1     track_b            VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ sets the shorter turn-off delay
+Xbottom_delay1_load     bottom_delay_1     VSS                cap_cmim w=5u l=5u                                             $ 38 fF delay load
+Xbottom_delay2_p        track_b_late       bottom_delay_1     VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u  $ small inverter, squares the slow edge
+Xbottom_delay2_n        track_b_late       bottom_delay_1     VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ inverter pull-down
+Xbottom_buffer_p        bottom_on          track_b_late       VDD              VDD            sg13_lv_pmos w=1u     l=0.13u  $ drives 6.65u of gate on bottom_on
+Xbottom_buffer_n        bottom_on          track_b_late       VSS              VSS            sg13_lv_nmos w=0.5u   l=0.13u  $ half the PMOS, equal edges
 
-* The boot capacitors' bottom plates are released about 0.3 ns after the
+* The boot capacitors' bottom plates are released about 0.5 ns after the
 * gates start to rise, so the charge drawn by the gates cannot pull them
 * below VSS. They are grounded again at once when bottom_on falls.
-Xrelease_delay1_p       release_delay_1    bottom_on          VDD              VDD            sg13_lv_pmos w=0.3u   l=0.13u
-Xrelease_delay1_n       release_delay_1    bottom_on          VSS              VSS            sg13_lv_nmos w=0.15u  l=0.13u
-Xrelease_delay1_load    release_delay_1    VSS                cap_cmim w=5u l=5u  $ 38 fF delay load
-Xrelease_delay2_p       bottom_on_late     release_delay_1    VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u
-Xrelease_delay2_n       bottom_on_late     release_delay_1    VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u
-Xrelease_nand_p1        boot_reset_gate    bottom_on          VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u
-Xrelease_nand_p2        boot_reset_gate    bottom_on_late     VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u
-Xrelease_nand_n1        boot_reset_gate    bottom_on          release_nand_s1  VSS            sg13_lv_nmos w=0.6u   l=0.13u
-Xrelease_nand_n2        release_nand_s1    bottom_on_late     VSS              VSS            sg13_lv_nmos w=0.6u   l=0.13u
+Xrelease_delay1_p       release_delay_1    bottom_on          VDD              VDD            sg13_lv_pmos w=0.3u   l=0.13u  $ off edge untimed, the NAND acts on bottom_on
+Xrelease_delay1_n       release_delay_1    bottom_on          VSS              VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ minimum width, sets the release delay
+Xrelease_delay1_load    release_delay_1    VSS                cap_cmim w=5u l=5u                                             $ 38 fF delay load
+Xrelease_delay2_p       bottom_on_late     release_delay_1    VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u  $ small inverter, squares the slow edge
+Xrelease_delay2_n       bottom_on_late     release_delay_1    VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ inverter pull-down
+Xrelease_nand_p1        boot_reset_gate    bottom_on          VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u  $ drives 8u of boot_reset, 0.23 ns at tt
+Xrelease_nand_p2        boot_reset_gate    bottom_on_late     VDD              VDD            sg13_lv_pmos w=0.6u   l=0.13u  $ NAND2 pull-up
+Xrelease_nand_n1        boot_reset_gate    bottom_on          release_nand_s1  VSS            sg13_lv_nmos w=0.6u   l=0.13u  $ 0.6u in a stack of two
+Xrelease_nand_n2        release_nand_s1    bottom_on_late     VSS              VSS            sg13_lv_nmos w=0.6u   l=0.13u  $ NAND2 stack device
 
 * ----------------------------------------------------------------------------
 * Bootstrap, p side
@@ -71,15 +71,15 @@ Xrelease_nand_n2        release_nand_s1    bottom_on_late     VSS              V
 * with their bulk on the bottom plate sit in an isolated p-well (nBuLay), and
 * the nwell of the two PMOS is the top plate.
 
-Xboot_cap_p             boot_top_p         boot_bottom_p      cap_cmim w=18u l=18u  $ 0.5 pF, 10x the gate load
+Xboot_cap_p             boot_top_p         boot_bottom_p      cap_cmim w=18u l=18u                                           $ 0.5 pF, 10x the gate load
 Xboot_reset_p           boot_bottom_p      boot_reset_gate    VSS              VSS            sg13_lv_nmos w=4u     l=0.13u  $ overrides boot_input
-Xboot_charge_p          boot_top_p         gate_p             VDD              boot_top_p     sg13_lv_pmos w=1u     l=0.13u  $ recharges in 75 ns
+Xboot_charge_p          boot_top_p         gate_p             VDD              boot_top_p     sg13_lv_pmos w=1u     l=0.13u  $ recharges within 5 ns at tt
 Xboot_pass_p            gate_p             pass_gate_p        boot_top_p       boot_top_p     sg13_lv_pmos w=1.5u   l=0.13u  $ 0.5 ns gate ramp
-Xboot_input_p           boot_bottom_p      gate_p             VINP             boot_bottom_p  sg13_lv_nmos w=1u     l=0.13u
+Xboot_input_p           boot_bottom_p      gate_p             VINP             boot_bottom_p  sg13_lv_nmos w=1u     l=0.13u  $ bottom plate to VIN in 0.4 ns at tt
 Xpass_hold_p            pass_gate_p        gate_p             boot_bottom_p    boot_bottom_p  sg13_lv_nmos w=0.3u   l=0.13u  $ weaker than pass_release
-Xpass_start_p           pass_gate_p        bottom_on          boot_bottom_p    VSS            sg13_lv_nmos w=0.5u   l=0.13u
-Xpass_release_p         pass_gate_p        bottom_on          VDD              VDD            sg13_lv_pmos w=2u     l=0.13u
-Xgate_drop_p            gate_p             pass_gate_p        boot_bottom_p    boot_bottom_p  sg13_lv_nmos w=2u     l=0.13u
+Xpass_start_p           pass_gate_p        bottom_on          boot_bottom_p    VSS            sg13_lv_nmos w=0.5u   l=0.13u  $ pulls pass_gate down in 0.1 ns at tt
+Xpass_release_p         pass_gate_p        bottom_on          VDD              VDD            sg13_lv_pmos w=2u     l=0.13u  $ overrides pass_hold at turn-off
+Xgate_drop_p            gate_p             pass_gate_p        boot_bottom_p    boot_bottom_p  sg13_lv_nmos w=2u     l=0.13u  $ gate falls in 0.15 ns at tt
 
 Cw_gate_p               gate_p             VSS                10f  $ route to seven switches
 
@@ -91,15 +91,15 @@ Cw_gate_p               gate_p             VSS                10f  $ route to se
 * channel is formed, which then holds the oxide at VDD (a waiver in switch_soa).
 * 0.1u per unit capacitor, under 1 ns with the 50 ohm source
 
-Xswitch_p5              BPP5               gate_p             VINP             VSS            sg13_lv_nmos w=3.2u   l=0.13u
-Xswitch_p4              BPP4               gate_p             VINP             VSS            sg13_lv_nmos w=1.6u   l=0.13u
-Xswitch_p3              BPP3               gate_p             VINP             VSS            sg13_lv_nmos w=0.8u   l=0.13u
-Xswitch_p2              BPP2               gate_p             VINP             VSS            sg13_lv_nmos w=0.4u   l=0.13u
-Xswitch_p1              BPP1               gate_p             VINP             VSS            sg13_lv_nmos w=0.2u   l=0.13u
-Xswitch_p0              BPP0               gate_p             VINP             VSS            sg13_lv_nmos w=0.15u  l=0.13u
-Xswitch_p6              BPP6               gate_p             VINP             VSS            sg13_lv_nmos w=0.15u  l=0.13u
+Xswitch_p5              BPP5               gate_p             VINP             VSS            sg13_lv_nmos w=3.2u   l=0.13u  $ 32 units at 0.1u
+Xswitch_p4              BPP4               gate_p             VINP             VSS            sg13_lv_nmos w=1.6u   l=0.13u  $ 16 units
+Xswitch_p3              BPP3               gate_p             VINP             VSS            sg13_lv_nmos w=0.8u   l=0.13u  $ 8 units
+Xswitch_p2              BPP2               gate_p             VINP             VSS            sg13_lv_nmos w=0.4u   l=0.13u  $ 4 units
+Xswitch_p1              BPP1               gate_p             VINP             VSS            sg13_lv_nmos w=0.2u   l=0.13u  $ 2 units
+Xswitch_p0              BPP0               gate_p             VINP             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ 1 unit, kit minimum width
+Xswitch_p6              BPP6               gate_p             VINP             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ spare unit, kit minimum width
 
-Xtop_p                  XP                 top_gate           VTOP             VSS            sg13_lv_nmos w=16u    l=0.13u  $ 75 ohm, holds X while the bottom plates move
+Xtop_p                  XP                 top_gate           VTOP             VSS            sg13_lv_nmos w=16u    l=0.13u  $ 64 ohm at tt, holds X while the bottom plates move
 
 * ----------------------------------------------------------------------------
 * Bootstrap, n side
@@ -111,15 +111,15 @@ Xtop_p                  XP                 top_gate           VTOP             V
 * with their bulk on the bottom plate sit in an isolated p-well (nBuLay), and
 * the nwell of the two PMOS is the top plate.
 
-Xboot_cap_n             boot_top_n         boot_bottom_n      cap_cmim w=18u l=18u  $ 0.5 pF, 10x the gate load
+Xboot_cap_n             boot_top_n         boot_bottom_n      cap_cmim w=18u l=18u                                           $ 0.5 pF, 10x the gate load
 Xboot_reset_n           boot_bottom_n      boot_reset_gate    VSS              VSS            sg13_lv_nmos w=4u     l=0.13u  $ overrides boot_input
-Xboot_charge_n          boot_top_n         gate_n             VDD              boot_top_n     sg13_lv_pmos w=1u     l=0.13u  $ recharges in 75 ns
+Xboot_charge_n          boot_top_n         gate_n             VDD              boot_top_n     sg13_lv_pmos w=1u     l=0.13u  $ recharges within 5 ns at tt
 Xboot_pass_n            gate_n             pass_gate_n        boot_top_n       boot_top_n     sg13_lv_pmos w=1.5u   l=0.13u  $ 0.5 ns gate ramp
-Xboot_input_n           boot_bottom_n      gate_n             VINN             boot_bottom_n  sg13_lv_nmos w=1u     l=0.13u
+Xboot_input_n           boot_bottom_n      gate_n             VINN             boot_bottom_n  sg13_lv_nmos w=1u     l=0.13u  $ bottom plate to VIN in 0.4 ns at tt
 Xpass_hold_n            pass_gate_n        gate_n             boot_bottom_n    boot_bottom_n  sg13_lv_nmos w=0.3u   l=0.13u  $ weaker than pass_release
-Xpass_start_n           pass_gate_n        bottom_on          boot_bottom_n    VSS            sg13_lv_nmos w=0.5u   l=0.13u
-Xpass_release_n         pass_gate_n        bottom_on          VDD              VDD            sg13_lv_pmos w=2u     l=0.13u
-Xgate_drop_n            gate_n             pass_gate_n        boot_bottom_n    boot_bottom_n  sg13_lv_nmos w=2u     l=0.13u
+Xpass_start_n           pass_gate_n        bottom_on          boot_bottom_n    VSS            sg13_lv_nmos w=0.5u   l=0.13u  $ pulls pass_gate down in 0.1 ns at tt
+Xpass_release_n         pass_gate_n        bottom_on          VDD              VDD            sg13_lv_pmos w=2u     l=0.13u  $ overrides pass_hold at turn-off
+Xgate_drop_n            gate_n             pass_gate_n        boot_bottom_n    boot_bottom_n  sg13_lv_nmos w=2u     l=0.13u  $ gate falls in 0.15 ns at tt
 
 Cw_gate_n               gate_n             VSS                10f  $ route to seven switches
 
@@ -131,15 +131,15 @@ Cw_gate_n               gate_n             VSS                10f  $ route to se
 * channel is formed, which then holds the oxide at VDD (a waiver in switch_soa).
 * 0.1u per unit capacitor, under 1 ns with the 50 ohm source
 
-Xswitch_n5              BPN5               gate_n             VINN             VSS            sg13_lv_nmos w=3.2u   l=0.13u
-Xswitch_n4              BPN4               gate_n             VINN             VSS            sg13_lv_nmos w=1.6u   l=0.13u
-Xswitch_n3              BPN3               gate_n             VINN             VSS            sg13_lv_nmos w=0.8u   l=0.13u
-Xswitch_n2              BPN2               gate_n             VINN             VSS            sg13_lv_nmos w=0.4u   l=0.13u
-Xswitch_n1              BPN1               gate_n             VINN             VSS            sg13_lv_nmos w=0.2u   l=0.13u
-Xswitch_n0              BPN0               gate_n             VINN             VSS            sg13_lv_nmos w=0.15u  l=0.13u
-Xswitch_n6              BPN6               gate_n             VINN             VSS            sg13_lv_nmos w=0.15u  l=0.13u
+Xswitch_n5              BPN5               gate_n             VINN             VSS            sg13_lv_nmos w=3.2u   l=0.13u  $ 32 units at 0.1u
+Xswitch_n4              BPN4               gate_n             VINN             VSS            sg13_lv_nmos w=1.6u   l=0.13u  $ 16 units
+Xswitch_n3              BPN3               gate_n             VINN             VSS            sg13_lv_nmos w=0.8u   l=0.13u  $ 8 units
+Xswitch_n2              BPN2               gate_n             VINN             VSS            sg13_lv_nmos w=0.4u   l=0.13u  $ 4 units
+Xswitch_n1              BPN1               gate_n             VINN             VSS            sg13_lv_nmos w=0.2u   l=0.13u  $ 2 units
+Xswitch_n0              BPN0               gate_n             VINN             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ 1 unit, kit minimum width
+Xswitch_n6              BPN6               gate_n             VINN             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ spare unit, kit minimum width
 
-Xtop_n                  XN                 top_gate           VTOP             VSS            sg13_lv_nmos w=16u    l=0.13u  $ 75 ohm, holds X while the bottom plates move
+Xtop_n                  XN                 top_gate           VTOP             VSS            sg13_lv_nmos w=16u    l=0.13u  $ 64 ohm at tt, holds X while the bottom plates move
 
 * ----------------------------------------------------------------------------
 * VTOP divider
@@ -148,17 +148,17 @@ Xtop_n                  XN                 top_gate           VTOP             V
 * VTOP = VREFN + (VREFP - VREFN) / 8 from eight equal rppd units. About 60 uA
 * keeps the recovery from a top-plate kick near 12 ns.
 
-Xdivider_1              VREFP              divider_1          VSS              rppd w=1u l=6u
-Xdivider_2              divider_1          divider_2          VSS              rppd w=1u l=6u
-Xdivider_3              divider_2          divider_3          VSS              rppd w=1u l=6u
-Xdivider_4              divider_3          divider_4          VSS              rppd w=1u l=6u
-Xdivider_5              divider_4          divider_5          VSS              rppd w=1u l=6u
-Xdivider_6              divider_5          divider_6          VSS              rppd w=1u l=6u
-Xdivider_7              divider_6          VTOP               VSS              rppd w=1u l=6u
-Xdivider_8              VTOP               VREFN              VSS              rppd w=1u l=6u
+Xdivider_1              VREFP              divider_1          VSS              rppd w=1u l=6u  $ 1.6 kohm unit, 62 uA through eight
+Xdivider_2              divider_1          divider_2          VSS              rppd w=1u l=6u  $ divider unit
+Xdivider_3              divider_2          divider_3          VSS              rppd w=1u l=6u  $ divider unit
+Xdivider_4              divider_3          divider_4          VSS              rppd w=1u l=6u  $ divider unit
+Xdivider_5              divider_4          divider_5          VSS              rppd w=1u l=6u  $ divider unit
+Xdivider_6              divider_5          divider_6          VSS              rppd w=1u l=6u  $ divider unit
+Xdivider_7              divider_6          VTOP               VSS              rppd w=1u l=6u  $ divider unit
+Xdivider_8              VTOP               VREFN              VSS              rppd w=1u l=6u  $ divider unit, VTOP to VREFN
 
 * decoupling, 3.9 pF
-Xdecap_1                VTOP               VSS                cap_cmim w=36u l=36u
-Xdecap_2                VTOP               VSS                cap_cmim w=36u l=36u
+Xdecap_1                VTOP               VSS                cap_cmim w=36u l=36u  $ 1.95 pF, VTOP kick under 50 mV at tt
+Xdecap_2                VTOP               VSS                cap_cmim w=36u l=36u  $ second half of the 3.9 pF
 
 .ends sampling_switch

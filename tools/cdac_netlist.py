@@ -88,15 +88,15 @@ out('* edge. busy_late falls slowly, so they take hold about 1.1 ns after both')
 out('* are low, once the bottom switches and the resample gates are open.')
 out()
 mos('Xdrive_allowed_p1', 'drive_allowed_s1', 'TRACK', 'VDD', 'VDD', 'pm', '0.9u', 'NOR2, 2:1 for the stack')
-mos('Xdrive_allowed_p2', 'drive_allowed', 'RESAMPLE', 'drive_allowed_s1', 'VDD', 'pm', '0.9u')
-mos('Xdrive_allowed_n1', 'drive_allowed', 'TRACK', 'VSS', 'VSS', 'nm', '0.3u')
-mos('Xdrive_allowed_n2', 'drive_allowed', 'RESAMPLE', 'VSS', 'VSS', 'nm', '0.3u')
+mos('Xdrive_allowed_p2', 'drive_allowed', 'RESAMPLE', 'drive_allowed_s1', 'VDD', 'pm', '0.9u', 'NOR2, 2:1 for the stack')
+mos('Xdrive_allowed_n1', 'drive_allowed', 'TRACK', 'VSS', 'VSS', 'nm', '0.3u', 'NOR2, drives the busy_late inverter')
+mos('Xdrive_allowed_n2', 'drive_allowed', 'RESAMPLE', 'VSS', 'VSS', 'nm', '0.3u', 'NOR2, drives the busy_late inverter')
 mos('Xbusy_late_p', 'busy_late', 'drive_allowed', 'VDD', 'VDD', 'pm', '0.6u', 'rises in 0.2 ns')
 mos('Xbusy_late_n', 'busy_late', 'drive_allowed', 'VSS', 'VSS', 'nm', '0.15u', 'slow fall sets the 1.1 ns')
 out(f'{"Xbusy_late_load":<24}{"busy_late":<19}{"VSS":<19}cap_cmim w=6u l=6u  $ 54 fF delay load')
 mos('Xenable_p1', 'enable_s1', 'busy_late', 'VDD', 'VDD', 'pm', '1.5u', 'NOR3 stack, 0.2 ns rise')
-mos('Xenable_p2', 'enable_s2', 'RESAMPLE', 'enable_s1', 'VDD', 'pm', '1.5u')
-mos('Xenable_p3', 'enable', 'TRACK', 'enable_s2', 'VDD', 'pm', '1.5u')
+mos('Xenable_p2', 'enable_s2', 'RESAMPLE', 'enable_s1', 'VDD', 'pm', '1.5u', 'NOR3 stack, 0.2 ns rise')
+mos('Xenable_p3', 'enable', 'TRACK', 'enable_s2', 'VDD', 'pm', '1.5u', 'NOR3 stack, 0.2 ns rise')
 mos('Xenable_n1', 'enable', 'TRACK', 'VSS', 'VSS', 'nm', '1u', 'fast release')
 mos('Xenable_n2', 'enable', 'RESAMPLE', 'VSS', 'VSS', 'nm', '1u', 'fast release')
 mos('Xenable_n3', 'enable', 'busy_late', 'VSS', 'VSS', 'nm', '0.3u', 'backs up TRACK and RESAMPLE')
@@ -139,7 +139,8 @@ out('* 0.1 to 0.2 ns rather than made as fast as possible, because a faster one'
 out('* leaves more channel charge on the floating plate and kicks X further.')
 out()
 for bit, units in UNITS:
-    size = TIERS[TIER_OF.get(bit, 'small')]
+    tier = TIER_OF.get(bit, 'small')
+    size = TIERS[tier]
     code = 'SHIFT' if bit == 6 else f'CODE{bit}'
     first = bit == 5
     out('* spare' if bit == 6 else f'* bit {bit}')
@@ -152,35 +153,51 @@ for bit, units in UNITS:
         up_n, down_n = f'up_gate_n{bit}', f'down_gate_n{bit}'
     else:
         up_n, down_n = f'up_sense_p{bit}', f'down_sense_p{bit}'
-    note = (lambda text: text if first else '')
-    mos(f'Xup_nand_p{bit}_p1', up_p, 'enable', 'VDD', 'VDD', 'pm', size['nand_p'], note('release in 0.2 ns'))
-    mos(f'Xup_nand_p{bit}_p2', up_p, up_n, 'VDD', 'VDD', 'pm', size['nand_p'])
-    mos(f'Xup_nand_p{bit}_p3', up_p, code, 'VDD', 'VDD', 'pm', size['nand_p'])
-    mos(f'Xup_nand_p{bit}_n1', up_p, 'enable', f'up_nand_p{bit}_s1', 'VSS', 'nm', size['nand_n'], note('take in 0.35 ns'))
-    mos(f'Xup_nand_p{bit}_n2', f'up_nand_p{bit}_s1', up_n, f'up_nand_p{bit}_s2', 'VSS', 'nm', size['nand_n'])
-    mos(f'Xup_nand_p{bit}_n3', f'up_nand_p{bit}_s2', code, 'VSS', 'VSS', 'nm', size['nand_n'])
-    mos(f'Xdown_nor_p{bit}_n1', down_p, 'enable_b', 'VSS', 'VSS', 'nm', size['nor_n'], note('release in 0.1 ns'))
-    mos(f'Xdown_nor_p{bit}_n2', down_p, down_n, 'VSS', 'VSS', 'nm', size['nor_n'])
-    mos(f'Xdown_nor_p{bit}_n3', down_p, code, 'VSS', 'VSS', 'nm', size['nor_n'])
-    mos(f'Xdown_nor_p{bit}_p1', f'down_nor_p{bit}_s1', code, 'VDD', 'VDD', 'pm', size['nor_p'], note('take in 0.35 ns'))
-    mos(f'Xdown_nor_p{bit}_p2', f'down_nor_p{bit}_s2', down_n, f'down_nor_p{bit}_s1', 'VDD', 'pm', size['nor_p'])
-    mos(f'Xdown_nor_p{bit}_p3', down_p, 'enable_b', f'down_nor_p{bit}_s2', 'VDD', 'pm', size['nor_p'])
+    owner = 'the MSB' if first else 'the spare' if bit == 6 else f'bit {bit}'
+    nand = f"NAND3 stack, tier '{tier}' for {owner}"
+    nor = f"NOR3 stack, tier '{tier}' for {owner}"
+    note = (lambda text, other: text if first else other)
+    mos(f'Xup_nand_p{bit}_p1', up_p, 'enable', 'VDD', 'VDD', 'pm', size['nand_p'], note('release in 0.2 ns', nand))
+    mos(f'Xup_nand_p{bit}_p2', up_p, up_n, 'VDD', 'VDD', 'pm', size['nand_p'], nand)
+    mos(f'Xup_nand_p{bit}_p3', up_p, code, 'VDD', 'VDD', 'pm', size['nand_p'], nand)
+    mos(f'Xup_nand_p{bit}_n1', up_p, 'enable', f'up_nand_p{bit}_s1', 'VSS', 'nm', size['nand_n'], note('take in 0.35 ns', nand))
+    mos(f'Xup_nand_p{bit}_n2', f'up_nand_p{bit}_s1', up_n, f'up_nand_p{bit}_s2', 'VSS', 'nm', size['nand_n'], nand)
+    mos(f'Xup_nand_p{bit}_n3', f'up_nand_p{bit}_s2', code, 'VSS', 'VSS', 'nm', size['nand_n'], nand)
+    mos(f'Xdown_nor_p{bit}_n1', down_p, 'enable_b', 'VSS', 'VSS', 'nm', size['nor_n'], note('release in 0.1 ns', nor))
+    mos(f'Xdown_nor_p{bit}_n2', down_p, down_n, 'VSS', 'VSS', 'nm', size['nor_n'], nor)
+    mos(f'Xdown_nor_p{bit}_n3', down_p, code, 'VSS', 'VSS', 'nm', size['nor_n'], nor)
+    mos(f'Xdown_nor_p{bit}_p1', f'down_nor_p{bit}_s1', code, 'VDD', 'VDD', 'pm', size['nor_p'], note('take in 0.35 ns', nor))
+    mos(f'Xdown_nor_p{bit}_p2', f'down_nor_p{bit}_s2', down_n, f'down_nor_p{bit}_s1', 'VDD', 'pm', size['nor_p'], nor)
+    mos(f'Xdown_nor_p{bit}_p3', down_p, 'enable_b', f'down_nor_p{bit}_s2', 'VDD', 'pm', size['nor_p'], nor)
     invert = 'sense' if bit == 6 else 'invert'
-    mos(f'Xdown_{invert}_n{bit}_n' if bit != 6 else f'Xdown_sense_p{bit}_n', down_n, up_p, 'VSS', 'VSS', 'nm', size['down_n'], note('release'))
-    mos(f'Xdown_{invert}_n{bit}_p' if bit != 6 else f'Xdown_sense_p{bit}_p', down_n, up_p, 'VDD', 'VDD', 'pm', size['down_p'], note('high threshold, senses PMOS off'))
-    mos(f'Xup_{invert}_n{bit}_p' if bit != 6 else f'Xup_sense_p{bit}_p', up_n, down_p, 'VDD', 'VDD', 'pm', size['up_p'], note('release'))
-    mos(f'Xup_{invert}_n{bit}_n' if bit != 6 else f'Xup_sense_p{bit}_n', up_n, down_p, 'VSS', 'VSS', 'nm', size['up_n'], note('low threshold, senses NMOS off'))
-    mos(f'Xup_p{bit}', f'BPP{bit}', up_p, 'VREFP', 'VDD', 'pm', driver_p(units))
-    mos(f'Xdown_p{bit}', f'BPP{bit}', down_p, 'VREFN', 'VSS', 'nm', driver_n(units))
-    if bit != 6:
-        mos(f'Xup_n{bit}', f'BPN{bit}', up_n, 'VREFP', 'VDD', 'pm', driver_p(units))
-        mos(f'Xdown_n{bit}', f'BPN{bit}', down_n, 'VREFN', 'VSS', 'nm', driver_n(units))
+    if bit == 6:
+        release_down = release_up = "sense inverter, tier 'small' for the spare"
     else:
-        mos(f'Xup_n{bit}', f'BPN{bit}', 'enable_b', 'VREFP', 'VDD', 'pm', driver_p(units))
-    mos(f'Xresample_n_p{bit}', f'BPP{bit}', 'resample_on', 'AOP', 'VSS', 'nm', gate_n(units))
-    mos(f'Xresample_p_p{bit}', f'BPP{bit}', 'resample_gate_p', 'AOP', 'VDD', 'pm', gate_p(units))
-    mos(f'Xresample_n_n{bit}', f'BPN{bit}', 'resample_on', 'AON', 'VSS', 'nm', gate_n(units))
-    mos(f'Xresample_p_n{bit}', f'BPN{bit}', 'resample_gate_p', 'AON', 'VDD', 'pm', gate_p(units))
+        release_down = f'n-side inverter, drives the {driver_n(units)} driver gate'
+        release_up = f'n-side inverter, drives the {driver_p(units)} driver gate'
+    mos(f'Xdown_{invert}_n{bit}_n' if bit != 6 else f'Xdown_sense_p{bit}_n', down_n, up_p, 'VSS', 'VSS', 'nm', size['down_n'], note('release', release_down))
+    mos(f'Xdown_{invert}_n{bit}_p' if bit != 6 else f'Xdown_sense_p{bit}_p', down_n, up_p, 'VDD', 'VDD', 'pm', size['down_p'], 'senses the PMOS gate, sized in simulation for the gap')
+    mos(f'Xup_{invert}_n{bit}_p' if bit != 6 else f'Xup_sense_p{bit}_p', up_n, down_p, 'VDD', 'VDD', 'pm', size['up_p'], note('release', release_up))
+    mos(f'Xup_{invert}_n{bit}_n' if bit != 6 else f'Xup_sense_p{bit}_n', up_n, down_p, 'VSS', 'VSS', 'nm', size['up_n'], 'senses the NMOS gate, sized in simulation for the gap')
+    if first:
+        up_note, down_note = '0.25 um per unit, 200 ohm for the MSB', '0.1 um per unit, 200 ohm for the MSB'
+        gate_n_note = '0.375 um per unit, 360 ohm for the MSB'
+        gate_p_note = '0.75 um per unit, 360 ohm for the MSB'
+    else:
+        up_note = 'driver, 0.3 um floor for one unit' if units == 1 else 'driver, 0.25 um per unit'
+        down_note = 'driver, 0.15 um minimum width' if units == 1 else 'driver, 0.1 um per unit'
+        gate_n_note, gate_p_note = 'resample gate, 0.375 um per unit', 'resample gate, 0.75 um per unit'
+    mos(f'Xup_p{bit}', f'BPP{bit}', up_p, 'VREFP', 'VDD', 'pm', driver_p(units), up_note)
+    mos(f'Xdown_p{bit}', f'BPP{bit}', down_p, 'VREFN', 'VSS', 'nm', driver_n(units), down_note)
+    if bit != 6:
+        mos(f'Xup_n{bit}', f'BPN{bit}', up_n, 'VREFP', 'VDD', 'pm', driver_p(units), up_note)
+        mos(f'Xdown_n{bit}', f'BPN{bit}', down_n, 'VREFN', 'VSS', 'nm', driver_n(units), down_note)
+    else:
+        mos(f'Xup_n{bit}', f'BPN{bit}', 'enable_b', 'VREFP', 'VDD', 'pm', driver_p(units), up_note)
+    mos(f'Xresample_n_p{bit}', f'BPP{bit}', 'resample_on', 'AOP', 'VSS', 'nm', gate_n(units), gate_n_note)
+    mos(f'Xresample_p_p{bit}', f'BPP{bit}', 'resample_gate_p', 'AOP', 'VDD', 'pm', gate_p(units), gate_p_note)
+    mos(f'Xresample_n_n{bit}', f'BPN{bit}', 'resample_on', 'AON', 'VSS', 'nm', gate_n(units), gate_n_note)
+    mos(f'Xresample_p_n{bit}', f'BPN{bit}', 'resample_gate_p', 'AON', 'VDD', 'pm', gate_p(units), gate_p_note)
     out()
 
 out('.ends cdac')

@@ -7,7 +7,9 @@ donestep_adc failure log
 =========================
 
 Each entry is a failure met while the design was built, with its cause and the
-fix that was taken. Entries are in the order they were met.
+fix that was taken. Entries are in the order they were met. Every figure in them
+comes from a schematic run of the block's own bench (or of adc_fast in 5.1) at the
+typical corner, unless the entry names another corner.
 
 1 Sequencer
 ===========

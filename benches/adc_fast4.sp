@@ -6,6 +6,9 @@
 .include spice/sampling_switch.spice
 .include spice/cdac.spice
 .include spice/comparator.spice
+.include spice/residue_amp_core.spice
+.include spice/residue_amp_phases.spice
+.include spice/residue_amp_network.spice
 .include spice/residue_amp.spice
 .include spice/donestep_core.spice
 .include benches/converter_rig.inc

@@ -3,13 +3,15 @@ amp_loop: residue amplifier differential and common-mode loop gain
 * amp_loop.sp   Residue amplifier loop gain and phase margins
 * ==========================================================================
 
-* The loops are opened between the two halves of residue_amp, at the
+* The loops are opened between the core and the network of residue_amp, at the
 * amplifier input (SUMP, SUMN) and at the CMFB control node, with a
 * series voltage probe and a shunt current probe each (double injection).
 * Four copies hold the switches in the amplify, hold with DAC, detached
 * hold and idle states.
 
-.include spice/residue_amp.spice
+.include spice/residue_amp_core.spice
+.include spice/residue_amp_phases.spice
+.include spice/residue_amp_network.spice
 
 .param fast    = 1
 .param rtg     = 200
@@ -118,7 +120,9 @@ Vtgt   tgt    0      0
 * --------------------------------------------------------------------------
 Iba    0      iba    {ibias}
 Rba    iba    0      1meg
-Xswa   VDD 0 xpa xna spa sna aopa aona cfa VREFP VREFN VTOP HIGH LOW residue_amp_switches
+Xpha   VDD 0 HIGH LOW joina rsta rstba sensea senseba residue_amp_phases
+Xswa   VDD 0 xpa xna spa sna aopa aona cfa VREFP VREFN VTOP joina rsta rstba sensea senseba
++        residue_amp_network
 Xcorea VDD 0 iba FAST inpa inna aopa aona cga residue_amp_core
 Vdpa   inpa    spa    dc 0 ac 0
 Idpa   0      spa    dc 0 ac 0
@@ -138,7 +142,9 @@ Xkna   xna    VDD    comparator_load
 * --------------------------------------------------------------------------
 Ibh    0      ibh    {ibias}
 Rbh    ibh    0      1meg
-Xswh   VDD 0 xph xnh sph snh aoph aonh cfh VREFP VREFN VTOP LOW HIGH residue_amp_switches
+Xphh   VDD 0 LOW HIGH joinh rsth rstbh senseh sensebh residue_amp_phases
+Xswh   VDD 0 xph xnh sph snh aoph aonh cfh VREFP VREFN VTOP joinh rsth rstbh senseh sensebh
++        residue_amp_network
 Xcoreh VDD 0 ibh FAST inph innh aoph aonh cgh residue_amp_core
 Vdph   inph    sph    dc 0 ac 0
 Idph   0      sph    dc 0 ac 0
@@ -160,7 +166,9 @@ Xknh   xnh    VDD    comparator_load
 * --------------------------------------------------------------------------
 Ibd    0      ibd    {ibias}
 Rbd    ibd    0      1meg
-Xswd   VDD 0 xpd xnd spd snd aopd aond cfd VREFP VREFN VTOP LOW HIGH residue_amp_switches
+Xphd   VDD 0 LOW HIGH joind rstd rstbd sensed sensebd residue_amp_phases
+Xswd   VDD 0 xpd xnd spd snd aopd aond cfd VREFP VREFN VTOP joind rstd rstbd sensed sensebd
++        residue_amp_network
 Xcored VDD 0 ibd FAST inpd innd aopd aond cgd residue_amp_core
 Vdpd   inpd    spd    dc 0 ac 0
 Idpd   0      spd    dc 0 ac 0
@@ -178,7 +186,9 @@ Xknd   xnd    VDD    comparator_load
 * --------------------------------------------------------------------------
 Ibi    0      ibi    {ibias}
 Rbi    ibi    0      1meg
-Xswi   VDD 0 xpi xni spi sni aopi aoni cfi VREFP VREFN VTOP LOW LOW residue_amp_switches
+Xphi   VDD 0 LOW LOW joini rsti rstbi sensei sensebi residue_amp_phases
+Xswi   VDD 0 xpi xni spi sni aopi aoni cfi VREFP VREFN VTOP joini rsti rstbi sensei sensebi
++        residue_amp_network
 Xcorei VDD 0 ibi FAST spi sni aopi aoni cgi residue_amp_core
 Vcmi   cgi    cfi    dc 0 ac 0
 Icmi   0      cfi    dc 0 ac 0

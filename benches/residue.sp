@@ -5,6 +5,9 @@ residue: residue gain and settling of the DAC and residue amplifier
 
 .include spice/sampling_switch.spice
 .include spice/cdac.spice
+.include spice/residue_amp_core.spice
+.include spice/residue_amp_phases.spice
+.include spice/residue_amp_network.spice
 .include spice/residue_amp.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 

@@ -8,7 +8,7 @@ RTL      := rtl/donestep_seq.sv
 COSIM    := benches/donestep_seq_cosim.sv
 VVP      := build/rtl/donestep_seq.vvp
 
-.PHONY: all rtl test pytest signoff pending demo clean
+.PHONY: all rtl test pytest signoff pending demo crossings clean
 
 all: rtl
 
@@ -44,6 +44,19 @@ pending:
 # ----------------------------------------------------------------------------
 demo: rtl
 	signoff sim signoff/donestep_adc.toml adc_fast --corner tt
+
+# ----------------------------------------------------------------------------
+# Shortest block benches at the crossings of the specification's ranges
+# ----------------------------------------------------------------------------
+CROSS_CORNERS := sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs,ff_hot_high
+CROSS_BENCHES := switch_soa x_hold dac_step comp_noise comp_speed amp_loop
+
+crossings: rtl
+	@mkdir -p build/crossings
+	@status=0; signoff sim crossings/crossings.toml $(CROSS_BENCHES) \
+	    --corner $(CROSS_CORNERS) -j 4 --out build/crossings/run \
+	    > build/crossings/crossings.log 2>&1 || status=$$?; \
+	    cat build/crossings/crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -8,9 +8,9 @@ RTL      := rtl/donestep_seq.sv
 COSIM    := benches/donestep_seq_cosim.sv
 VVP      := build/rtl/donestep_seq.vvp
 
-.PHONY: all rtl test pytest signoff pending demo crossings clean
+.PHONY: all rtl layout test pytest signoff pending demo crossings clean
 
-all: rtl
+all: rtl layout
 
 # ----------------------------------------------------------------------------
 # Sequencer for the co-simulated benches
@@ -22,14 +22,20 @@ $(VVP): $(RTL) $(COSIM)
 	iverilog -g2012 -Wall -s donestep_seq_cosim -o $@ $(RTL) $(COSIM)
 
 # ----------------------------------------------------------------------------
+# Drawn residue amplifier, built here and never committed
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/draw_residue_amp.py --out build/layout
+
+# ----------------------------------------------------------------------------
 # What CI runs
 # ----------------------------------------------------------------------------
-test: rtl pytest signoff pending
+test: rtl layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

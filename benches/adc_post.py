@@ -46,6 +46,7 @@ def main():
     if args.mode == "dc":
         print(f"code_error_lsb = {linearity.worst_error(vins, values):.4f}")
         print(f"offset_lsb = {linearity.offset(vins, values):.4f}")
+        print(f"gain_error_pct = {linearity.gain_error_pct(vins, values):.4f}")
         if args.overrange:
             print(f"overrange_code = {found[args.skip + args.count].code}")
     elif args.mode == "sine":

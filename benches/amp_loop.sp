@@ -309,22 +309,25 @@ let cvi = -ac3.v(cfi)/ac3.v(cgi)
 let cii = -(-ac4.i(vcmi)-1)/(-ac4.i(vcmi))
 let ci  = (cvi*cii-1)/(cvi+cii+2)
 
-* phase margin from the phase relative to the lowest frequency, where
-* a negative-feedback loop sits at zero
+* phase margin from the absolute phase, since T carries the loop's sign
+* and a negative-feedback loop sits at zero phase
+* Take no reference from the lowest frequency. At ff_hot the off reset
+* switches leak, which turns the feedback factor into a high-pass near
+* 1 kHz, and its lead there would be subtracted from every margin.
 let mta = mag(ta)
-let pta = 180+(cph(ta)-cph(ta)[0])*180/pi
+let pta = 180+cph(ta)*180/pi
 let mth = mag(th)
-let pth = 180+(cph(th)-cph(th)[0])*180/pi
+let pth = 180+cph(th)*180/pi
 let mtd = mag(td)
-let ptd = 180+(cph(td)-cph(td)[0])*180/pi
+let ptd = 180+cph(td)*180/pi
 let mca = mag(ca)
-let pca = 180+(cph(ca)-cph(ca)[0])*180/pi
+let pca = 180+cph(ca)*180/pi
 let mch = mag(ch)
-let pch = 180+(cph(ch)-cph(ch)[0])*180/pi
+let pch = 180+cph(ch)*180/pi
 let mcd = mag(cd)
-let pcd = 180+(cph(cd)-cph(cd)[0])*180/pi
+let pcd = 180+cph(cd)*180/pi
 let mci = mag(ci)
-let pci = 180+(cph(ci)-cph(ci)[0])*180/pi
+let pci = 180+cph(ci)*180/pi
 
 * every loop must start as negative feedback, so the smallest real part
 * of the loop gains at the lowest frequency must be positive
@@ -375,6 +378,12 @@ if cm_pm_detached_deg < cmpm
 end
 if cm_pm_idle_deg < cmpm
   let cmpm = cm_pm_idle_deg
+end
+* A loop that starts outside the right half-plane has no valid absolute
+* phase, so both margins are then forced to fail.
+if lowsign <= 0
+  let pm = -180
+  let cmpm = -180
 end
 let ugf = fca/1e6
 let lgdb = db(ta[0])

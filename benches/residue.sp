@@ -21,6 +21,7 @@ residue: residue gain and settling of the DAC and residue amplifier
 * The coarse code stays at D1 = 32, so VINP - VINN = 12.5 mV + r leaves the
 * residue r. One step is 25 ns fast and 100 ns slow.
 .param fast    = 1
+.param quick   = 0
 .param r       = 12.5m
 .param step    = {25n*fast + 100n*(1-fast)}
 .param edge    = 100p
@@ -98,22 +99,46 @@ Xkn2     VDD      XN       VDD      VDD      sg13_lv_pmos w=8u l=0.13u
 * Four residues, each one conversion up to the end of RESAMPLE, where the
 * DAC takes the output. Settling is timed from AMPLIFY rising to the last
 * exit from a 1% band about the value at the end of AMPLIFY.
-* phase times in ns, read once from the operating point
+* With quick = 1 a single conversion at zero residue runs to the end of
+* AMPLIFY and prints the offset alone, for the mismatch row.
+* The input-referred offset is the differential voltage that the closed
+* loop holds across the amplifier inputs at the end of AMPLIFY, which is
+* the offset within Vout/A (under 0.02 mV at these residues).
+* phase times in ns and the mode, read once from the operating point
 Vtamp    ptamp    0        {tamp*1e9}
 Vtres    ptres    0        {tres*1e9}
 Vtfine   ptfine   0        {tfine*1e9}
+Vquick   pquick   0        {quick}
 
 .control
-save v(aop) v(aon) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine)
+save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick)
 op
 let ta = v(ptamp)*1e-9
 let tr = v(ptres)*1e-9
 let tf = v(ptfine)*1e-9
 let tend = tf + 0.5e-9
+let quick = v(pquick)
 set tamp = "$&ta"
 set tres = "$&tr"
 set tfine = "$&tf"
 set tend = "$&tend"
+
+* offset only
+if quick > 0.5
+  alterparam r = 0
+  reset
+  tran 20p $tres 0 0.2n
+  linearize
+  let vid = v(xamp.sump) - v(xamp.sumn)
+  let kres = length(time) - 1
+  let offset_in = 1000*vid[kres]
+  let offset_out = 1000*(v(aop)[kres] - v(aon)[kres])
+  echo "offset_in_mv = $&offset_in"
+  echo "output_offset_amplify_mv = $&offset_out"
+  quit
+end
+
+* gain, settling and power
 foreach k 1 2 3 4
   if $k = 1
     alterparam r = 0.0125
@@ -131,15 +156,18 @@ foreach k 1 2 3 4
   tran 20p $tend 0 0.2n
   linearize
   let vd = v(aop) - v(aon)
+  let vid = v(xamp.sump) - v(xamp.sumn)
   let n = vector(length(time))
   let kamp = floor($tamp/20p)
   let kres = floor($tres/20p)
   let kfine = floor($tfine/20p)
   let vend = vd[kfine]
   let vamp = vd[kres]
+  let vin = vid[kres-5]
   let outside = (abs(vd - vamp) gt 0.01*abs(vamp)) * (n lt kres) * (n ge kamp)
   let ts = (vecmax(outside*n) + 1 - kamp)*20e-3
   set vend$k = "$&vend"
+  set vin$k = "$&vin"
   set tset$k = "$&ts"
   if $k = 1
     let k10 = floor(10n/20p)
@@ -159,10 +187,12 @@ if $tset2 > $tset1
   let settling = $tset2
 end
 let offset = 1000*($vend1 + $vend2)/2
+let offset_in = 1000*($vin1 + $vin2)/2
 echo "gain = $&gain"
 echo "gain_wide = $&gain_wide"
 echo "settling_ns = $&settling"
 echo "output_offset_mv = $&offset"
+echo "offset_in_mv = $&offset_in"
 echo "vout_high_v = $vend3"
 echo "vout_low_v = $vend4"
 echo "amp_current_ua = $iamp"

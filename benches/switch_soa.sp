@@ -96,10 +96,15 @@ Raon           amp_cm      AON     2k
 * transient solution are skipped, because the operating-point search tries
 * voltages of thousands of volts on its way. A missing log prints no number,
 * and so does a run without waived lines, since the flag then did not reach
-* the models.
+* the models. release_vds_v is the largest VDS of the release NAND's upper
+* NMOS, the device nearest its limit in earlier runs.
 .control
-save v(xp) v(xn)
+save v(xp) v(xn) v(xswitch.boot_reset_gate) v(xswitch.release_nand_s1)
 tran 20p 700n 0 0.5n
+let release_vds = v(xswitch.boot_reset_gate) - v(xswitch.release_nand_s1)
+meas tran release_vds_max max release_vds from=1n to=700n
+let release_vds_v = release_vds_max
+echo "release_vds_v = $&release_vds_v"
 echo soa_waived = `test -s run.log && grep -q 'Initial Transient Solution' run.log && sed '1,/Initial Transient Solution/d' run.log | grep 'has exceeded' | sed 's/=.*//' | sort -u | grep -c -E 'xswitch\.xswitch_(p|n)(0|1|2|3|4|5|6)\.nsg13_lv_nmos: PSP103VA: Vgb'`
 echo soa_violations = `test -s run.log && grep -q 'xswitch\.xswitch_.*Vgb=' run.log && grep -q 'Initial Transient Solution' run.log && sed '1,/Initial Transient Solution/d' run.log | grep 'has exceeded' | sed 's/=.*//' | sort -u | grep -v -c -E 'xswitch\.xswitch_(p|n)(0|1|2|3|4|5|6)\.nsg13_lv_nmos: PSP103VA: Vgb'`
 .endc

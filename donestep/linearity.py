@@ -45,6 +45,23 @@ def offset(vins, codes):
     return float(np.mean(codes - ideal_code(vins)))
 
 
+def gain_error_pct(vins, codes):
+    """End-point slope of code against input, uncorrected, in percent of 1/LSB_V."""
+    vins = np.asarray(vins, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if vins.shape != codes.shape or vins.ndim != 1:
+        raise ValueError("inputs and codes must be equal-length lists")
+    if len(vins) < 2:
+        raise ValueError("at least two inputs are needed")
+    if not (np.all(np.isfinite(vins)) and np.all(np.isfinite(codes))):
+        raise ValueError("inputs and codes must be finite")
+    low, high = int(np.argmin(vins)), int(np.argmax(vins))
+    if vins[high] - vins[low] <= 0:
+        raise ValueError("end points coincide")
+    slope = (codes[high] - codes[low]) / (vins[high] - vins[low])
+    return float(100 * (slope * LSB_V - 1))
+
+
 def first_good(vins, codes, tolerance=2):
     """1-based index from which every conversion is within tolerance of both the
     ideal code of its input and the last (settled) code; len + 1 if none is.

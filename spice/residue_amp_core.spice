@@ -7,7 +7,7 @@
 * speed pin buffer
 Xfi1   fastb   FAST    VDD   VDD   sg13_lv_pmos w=1u    l=0.13u        $ static pin, small inverter with P twice N
 Xfi2   fastb   FAST    VSS   VSS   sg13_lv_nmos w=0.5u  l=0.13u        $ N half of Xfi1
-Xfi3   fastq   fastb   VDD   VDD   sg13_lv_pmos w=1u    l=0.13u        $ as Xfi1, drives the two speed switches
+Xfi3   fastq   fastb   VDD   VDD   sg13_lv_pmos w=1u    l=0.13u        $ as Xfi1, drives the three speed switches
 Xfi4   fastq   fastb   VSS   VSS   sg13_lv_nmos w=0.5u  l=0.13u        $ N half of Xfi3
 
 * reference diode, 10 uA from IBIAS
@@ -20,57 +20,74 @@ Xl2s   vbp1    fastq   l2    VSS   sg13_lv_nmos w=2u    l=0.13u        $ speed s
 Xl3    vbp2    IBIAS   VSS   VSS   sg13_lv_nmos w=1u    l=1u           $ as Xl1, tail master leg
 Xl4    l4      IBIAS   VSS   VSS   sg13_lv_nmos w=3u    l=1u           $ as Xl2, tail master leg
 Xl4s   vbp2    fastq   l4    VSS   sg13_lv_nmos w=2u    l=0.13u        $ speed switch, 3 of 4 units
+Xl7    vbl     IBIAS   VSS   VSS   sg13_lv_nmos w=1u    l=1u           $ as Xl1, load master leg
+Xl8    l8      IBIAS   VSS   VSS   sg13_lv_nmos w=3u    l=1u           $ as Xl2, load master leg
+Xl8s   vbl     fastq   l8    VSS   sg13_lv_nmos w=2u    l=0.13u        $ speed switch, 3 of 4 units
 
-* load and booster master, 0.33 uA/um for weak inversion
+* booster and sink master, 0.33 uA/um for weak inversion
 Xm1    vbp1    vbp1    VDD   VDD   sg13_lv_pmos w=30u   l=1u   ng=3    $ master, 10 uA at 0.33 uA/um
 * tail master, 1 uA/um
 Xm2    vbp2    vbp2    VDD   VDD   sg13_lv_pmos w=10u   l=1u           $ master, 10 uA at 1 uA/um, 1:30 to Xtail
 
+* load master with a replica of the cascode
+* The master sees the load's own VSD through Xlc, so the 15:1 ratio sets
+* the load current whatever share of the headroom Xrpc leaves the loads.
+Xlm    lmc     vbl     VDD   VDD   sg13_lv_pmos w=40u   l=1u   ng=4    $ 1:15 to Xplp, 0.25 uA/um
+Xlc    vbl     vpc     lmc   lmc   sg13_lv_pmos w=20u   l=0.5u ng=2    $ 1:15 to Xpcp, same density and well
+
 * sink master
 Xm3    vbn     vbp1    VDD   VDD   sg13_lv_pmos w=30u   l=1u   ng=3    $ same as Xm1, 10 uA into Xm4
-Xm4    vbn     vbn     VSS   VSS   sg13_lv_nmos w=6u    l=0.5u         $ 1:21 to the sinks
+Xm4    vbn     vbn     VSS   VSS   sg13_lv_nmos w=15u   l=1.5u ng=2    $ 3:64 to the sinks
 
 * fold level and PMOS cascode gate, 10 uA each in both settings
 Xl5    pcd     IBIAS   VSS   VSS   sg13_lv_nmos w=4u    l=1u           $ same as Xref for 10 uA
-Xm5    pcd     pcd     VDD   VDD   sg13_lv_pmos w=12u   l=0.5u         $ diode of the 1:1 mirror
-Xm6    vfold   pcd     VDD   VDD   sg13_lv_pmos w=12u   l=0.5u         $ matches Xm5, drives Xrf
+Xm5    pcd     pcd     VDD   VDD   sg13_lv_pmos w=12u   l=0.5u ng=2    $ diode of the 1:1 mirror
+Xm6    vfold   pcd     VDD   VDD   sg13_lv_pmos w=12u   l=0.5u ng=2    $ matches Xm5, drives Xrf
 Xrf    vfold   VSS     VSS   rppd  w=0.5u  l=32u                       $ 17 kohm, fold nodes at 0.2 V at tt
 * The resistor drop sets the load source VSD to about 0.2 V. The diode
 * below it keeps the cascode gate node low-impedance.
 Xl6    vpc     IBIAS   VSS   VSS   sg13_lv_nmos w=4u    l=1u           $ same as Xref for 10 uA
 Xrpc   VDD     pcs     VSS   rppd  w=0.5u  l=32u                       $ 17 kohm, 0.18 V drop sets the load VSD
-Xm9    vpc     vpc     pcs   pcs   sg13_lv_pmos w=18u   l=0.5u         $ cascode density at 10 uA
+Xm9    vpc     vpc     pcs   pcs   sg13_lv_pmos w=18u   l=0.5u ng=2    $ cascode density at 10 uA
 
 * bias decoupling, about 1 to 1.2 pF each
 Xdfold VDD     vfold   VDD   VDD   sg13_lv_pmos w=10u   l=10u          $ 10 by 10 um of gate for the decoupling
 Xdpc   VDD     vpc     VDD   VDD   sg13_lv_pmos w=10u   l=10u          $ as Xdfold
+Xdbl   VDD     vbl     VDD   VDD   sg13_lv_pmos w=10u   l=10u          $ as Xdfold, load gates
 Xdbn   VSS     vbn     VSS   VSS   sg13_lv_nmos w=10u   l=10u          $ NMOS as Xdfold, about 1 pF near threshold
 Xdbc   VSS     vbc     VSS   VSS   sg13_lv_nmos w=10u   l=10u          $ NMOS as Xdfold
 
 * input pair, bulk on the tail node
-Xtail  tail    vbp2    VDD   VDD   sg13_lv_pmos w=300u  l=1u   ng=30   $ 300 uA, VDS 0.26 V at ss_cold
-Xinp   foldp   INP     tail  tail  sg13_lv_pmos w=120u  l=0.18u ng=12  $ gm 2.7 mS, 0.26 pF of gate oxide on the input
-Xinn   foldn   INN     tail  tail  sg13_lv_pmos w=120u  l=0.18u ng=12  $ pair half, as Xinp
+Xtail  tail    vbp2    VDD   VDD   sg13_lv_pmos w=300u  l=1u   ng=30   $ 300 uA, VDS 0.28 V at ss_cold
+Xinp   foldp   INP     tail  tail  sg13_lv_pmos w=200u  l=0.4u ng=20   $ gm 2.5 mS, area and L for the offset
+Xinn   foldn   INN     tail  tail  sg13_lv_pmos w=200u  l=0.4u ng=20   $ pair half, as Xinp
 
 * fold sinks, fixed part and common-mode control part
-Xsp    foldp   vbn     VSS   VSS   sg13_lv_nmos w=126u  l=0.5u ng=18   $ weak inversion for 0.18 V VDS
-Xsn    foldn   vbn     VSS   VSS   sg13_lv_nmos w=126u  l=0.5u ng=18   $ sink half, as Xsp
-Xcp    foldp   CMFB    VSS   VSS   sg13_lv_nmos w=16u   l=0.5u ng=2    $ 30% of the sink current at tt fast
-Xcn    foldn   CMFB    VSS   VSS   sg13_lv_nmos w=16u   l=0.5u ng=2    $ as Xcp
+* The sinks run at a lower VDS than Xm4 and take up to 20% more than the
+* ratio at ff_hot slow, so the ratio is set 10% low and Xcp keeps at least
+* a tenth of the current there.
+Xsp    foldp   vbn     VSS   VSS   sg13_lv_nmos w=320u  l=1.5u ng=32   $ 240 uA, weak inversion for 0.18 V VDS, area for offset
+Xsn    foldn   vbn     VSS   VSS   sg13_lv_nmos w=320u  l=1.5u ng=32   $ sink half, as Xsp
+Xcp    foldp   CMFB    VSS   VSS   sg13_lv_nmos w=40u   l=1.5u ng=4    $ 20% of the sink current, area for offset
+Xcn    foldn   CMFB    VSS   VSS   sg13_lv_nmos w=40u   l=1.5u ng=4    $ as Xcp
 
 * NMOS cascodes, gates from the boosters
 Xncp   OUTP    gbp     foldp VSS   sg13_lv_nmos w=120u  l=0.5u  ng=12  $ low VGS leaves VSD for the booster
 Xncn   OUTN    gbn     foldn VSS   sg13_lv_nmos w=120u  l=0.5u  ng=12  $ cascode half, as Xncp
 
 * PMOS loads and cascodes, each cascode in its own well
-Xplp   ptp     vbp1    VDD   VDD   sg13_lv_pmos w=660u  l=1u   ng=33   $ 150 uA in weak inversion
-Xpln   ptn     vbp1    VDD   VDD   sg13_lv_pmos w=660u  l=1u   ng=33   $ load half, as Xplp
-Xpcp   OUTP    vpc     ptp   ptp   sg13_lv_pmos w=300u  l=0.5u ng=15   $ low VDSAT for the top of the swing
-Xpcn   OUTN    vpc     ptn   ptn   sg13_lv_pmos w=300u  l=0.5u ng=15   $ cascode half, as Xpcp
+Xplp   ptp     vbl     VDD   VDD   sg13_lv_pmos w=600u  l=1u   ng=60   $ 150 uA from Xlm, weak inversion
+Xpln   ptn     vbl     VDD   VDD   sg13_lv_pmos w=600u  l=1u   ng=60   $ load half, as Xplp
+Xpcp   OUTP    vpc     ptp   ptp   sg13_lv_pmos w=300u  l=0.5u ng=30   $ low VDSAT for the top of the swing
+Xpcn   OUTN    vpc     ptn   ptn   sg13_lv_pmos w=300u  l=0.5u ng=30   $ cascode half, as Xpcp
 
-* booster cascode gate, about 0.55 V
-Xm7    vbc     vbp1    VDD   VDD   sg13_lv_pmos w=30u   l=1u   ng=3    $ same as Xm1, 10 uA into Xm8
-Xm8    vbc     vbc     VSS   VSS   sg13_lv_nmos w=1u    l=2u           $ strong inversion for the higher level
+* booster cascode gate, replica of the booster load stack
+* Xm8b runs at half the density of Xb6p, which puts the mirror output
+* about 30 mV under its diode and splits the low booster output level
+* between Xb6p and Xb4p at every corner.
+Xm7    vbc     vbp1    VDD   VDD   sg13_lv_pmos w=30u   l=1u   ng=3    $ same as Xm1, 10 uA into the replica
+Xm8a   vbc     vbc     m8    VSS   sg13_lv_nmos w=12u   l=0.5u ng=2    $ half of Xb4p at half its current
+Xm8b   m8      m8      VSS   VSS   sg13_lv_nmos w=16u   l=2u   ng=2    $ as Xb6p at half its current
 
 * The booster pairs sit at a higher density with their bulk on VDD, which
 * raises their VSG above the cascode gate level by at least 0.2 V and keeps
@@ -78,29 +95,22 @@ Xm8    vbc     vbc     VSS   VSS   sg13_lv_nmos w=1u    l=2u           $ strong 
 
 * booster, p side
 Xbtp   btp     vbp1    VDD   VDD   sg13_lv_pmos w=120u  l=1u   ng=12   $ 40 uA per booster
-Xb1p   bdp     vfold   btp   VDD    sg13_lv_pmos w=16u   l=1u          $ 20 uA at 1.25 uA/um for the higher VSG
-Xb2p   gbp     foldp   btp   VDD    sg13_lv_pmos w=16u   l=1u          $ pair half, as Xb1p
-Xb3p   bdp     vbc     bsp   VSS   sg13_lv_nmos w=8u    l=0.5u         $ load cascode, diode side, short L is enough
-Xb4p   gbp     vbc     bop   VSS   sg13_lv_nmos w=8u    l=0.5u         $ load cascode, output side, as Xb3p
-Xb5p   bsp     bdp     VSS   VSS   sg13_lv_nmos w=8u    l=1u           $ load mirror, 1 um L for matching
-Xb6p   bop     bdp     VSS   VSS   sg13_lv_nmos w=8u    l=1u           $ mirror half, as Xb5p
+Xb1p   bdp     vfold   btp   VDD   sg13_lv_pmos w=16u   l=1u   ng=2    $ 20 uA at 1.25 uA/um for the higher VSG
+Xb2p   gbp     foldp   btp   VDD   sg13_lv_pmos w=16u   l=1u   ng=2    $ pair half, as Xb1p
+Xb4p   gbp     vbc     bop   VSS   sg13_lv_nmos w=24u   l=0.5u ng=4    $ load cascode, weak inversion for a low VDSAT
+Xb5p   bdp     bdp     VSS   VSS   sg13_lv_nmos w=16u   l=2u   ng=2    $ load mirror diode, 2 um L for matching
+Xb6p   bop     bdp     VSS   VSS   sg13_lv_nmos w=16u   l=2u   ng=2    $ mirror half, as Xb5p
 
 * booster, n side
 Xbtn   btn     vbp1    VDD   VDD   sg13_lv_pmos w=120u  l=1u   ng=12   $ as Xbtp
-Xb1n   bdn     vfold   btn   VDD    sg13_lv_pmos w=16u   l=1u          $ as Xb1p
-Xb2n   gbn     foldn   btn   VDD    sg13_lv_pmos w=16u   l=1u          $ as Xb2p
-Xb3n   bdn     vbc     bsn   VSS   sg13_lv_nmos w=8u    l=0.5u         $ as Xb3p
-Xb4n   gbn     vbc     bon   VSS   sg13_lv_nmos w=8u    l=0.5u         $ as Xb4p
-Xb5n   bsn     bdn     VSS   VSS   sg13_lv_nmos w=8u    l=1u           $ as Xb5p
-Xb6n   bon     bdn     VSS   VSS   sg13_lv_nmos w=8u    l=1u           $ as Xb6p
+Xb1n   bdn     vfold   btn   VDD   sg13_lv_pmos w=16u   l=1u   ng=2    $ as Xb1p
+Xb2n   gbn     foldn   btn   VDD   sg13_lv_pmos w=16u   l=1u   ng=2    $ as Xb2p
+Xb4n   gbn     vbc     bon   VSS   sg13_lv_nmos w=24u   l=0.5u ng=4    $ as Xb4p
+Xb5n   bdn     bdn     VSS   VSS   sg13_lv_nmos w=16u   l=2u   ng=2    $ as Xb5p
+Xb6n   bon     bdn     VSS   VSS   sg13_lv_nmos w=16u   l=2u   ng=2    $ as Xb6p
 
 * output load, sets the common-mode crossover while idle
 Xclp   OUTP    VSS     cap_cmim w=16u l=16u                            $ 0.4 pF
 Xcln   OUTN    VSS     cap_cmim w=16u l=16u                            $ as Xclp
 
-* wiring estimates
-Cw_outp  OUTP   VSS  10f
-Cw_outn  OUTN   VSS  10f
-Cw_foldp foldp  VSS  10f
-Cw_foldn foldn  VSS  10f
 .ends residue_amp_core

@@ -25,7 +25,7 @@ Xcfn4  SUMN    AON     cap_cmim w=5u l=5u                              $ C_F uni
 * CMFB: while idle the control node follows the shorted outputs and the
 * sense capacitors hold 3 units on VREFP and 4 on VREFN (0.543 V); while
 * busy they sit on the outputs, which then settle at that level.
-Xcdi   CMFB    RST     AOP   VSS   sg13_lv_nmos w=4u    l=0.13u        $ its pole sets the idle CM margin
+Xcdi   CMFB    RST     AOP   VSS   sg13_lv_nmos w=12u   l=0.13u ng=2   $ its pole with the CMFB gates sets the idle CM margin
 Xcpa1  CMFB    cpa     cap_cmim w=3u l=3u                              $ 14 fF unit, seven units per output
 Xcpa2  CMFB    cpa     cap_cmim w=3u l=3u                              $ VREFP unit, as Xcpa1
 Xcpa3  CMFB    cpa     cap_cmim w=3u l=3u                              $ VREFP unit, as Xcpa1
@@ -57,8 +57,4 @@ Xona2  cna     SENSEB  AON   VDD   sg13_lv_pmos w=8u    l=0.13u        $ as Xopa
 Xonb1  cnb     SENSE   AON   VSS   sg13_lv_nmos w=4u    l=0.13u        $ as Xopa1
 Xonb2  cnb     SENSEB  AON   VDD   sg13_lv_pmos w=8u    l=0.13u        $ as Xopa2
 
-* wiring estimates
-Cw_sump  SUMP   VSS  5f
-Cw_sumn  SUMN   VSS  5f
-Cw_cmfb  CMFB   VSS  3f
 .ends residue_amp_network

@@ -99,7 +99,7 @@ Xswitch_p1              BPP1               gate_p             VINP             V
 Xswitch_p0              BPP0               gate_p             VINP             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ 1 unit, kit minimum width
 Xswitch_p6              BPP6               gate_p             VINP             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ spare unit, kit minimum width
 
-Xtop_p                  XP                 top_gate           VTOP             VSS            sg13_lv_nmos w=16u    l=0.13u  $ 64 ohm at tt, holds X while the bottom plates move
+Xtop_p                  XP                 top_gate           VTOP             VSS            sg13_lv_nmos w=4u     l=0.13u  $ 260 ohm at tt, a quarter of the 16u leakage off X
 
 * ----------------------------------------------------------------------------
 * Bootstrap, n side
@@ -139,26 +139,28 @@ Xswitch_n1              BPN1               gate_n             VINN             V
 Xswitch_n0              BPN0               gate_n             VINN             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ 1 unit, kit minimum width
 Xswitch_n6              BPN6               gate_n             VINN             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ spare unit, kit minimum width
 
-Xtop_n                  XN                 top_gate           VTOP             VSS            sg13_lv_nmos w=16u    l=0.13u  $ 64 ohm at tt, holds X while the bottom plates move
+Xtop_n                  XN                 top_gate           VTOP             VSS            sg13_lv_nmos w=4u     l=0.13u  $ 260 ohm at tt, a quarter of the 16u leakage off X
 
 * ----------------------------------------------------------------------------
 * VTOP divider
 * ----------------------------------------------------------------------------
 
-* VTOP = VREFN + (VREFP - VREFN) / 8 from eight equal rppd units. About 60 uA
-* keeps the recovery from a top-plate kick near 12 ns.
+* VTOP = VREFN + (VREFP - VREFN) / 8 from eight equal rppd units. Their
+* 5 uA drops 0.25 mV in each 50 ohm reference source, so the span moves by
+* 0.06%. The decoupling takes each top-plate kick, and the divider restores
+* VTOP with a 60 ns time constant.
 
-Xdivider_1              VREFP              divider_1          VSS              rppd w=1u l=6u  $ 1.6 kohm unit, 62 uA through eight
-Xdivider_2              divider_1          divider_2          VSS              rppd w=1u l=6u  $ divider unit
-Xdivider_3              divider_2          divider_3          VSS              rppd w=1u l=6u  $ divider unit
-Xdivider_4              divider_3          divider_4          VSS              rppd w=1u l=6u  $ divider unit
-Xdivider_5              divider_4          divider_5          VSS              rppd w=1u l=6u  $ divider unit
-Xdivider_6              divider_5          divider_6          VSS              rppd w=1u l=6u  $ divider unit
-Xdivider_7              divider_6          VTOP               VSS              rppd w=1u l=6u  $ divider unit
-Xdivider_8              VTOP               VREFN              VSS              rppd w=1u l=6u  $ divider unit, VTOP to VREFN
+Xdivider_1              VREFP              divider_1          VSS              rppd w=0.5u l=38u  $ 20 kohm unit, 5 uA through eight
+Xdivider_2              divider_1          divider_2          VSS              rppd w=0.5u l=38u  $ divider unit
+Xdivider_3              divider_2          divider_3          VSS              rppd w=0.5u l=38u  $ divider unit
+Xdivider_4              divider_3          divider_4          VSS              rppd w=0.5u l=38u  $ divider unit
+Xdivider_5              divider_4          divider_5          VSS              rppd w=0.5u l=38u  $ divider unit
+Xdivider_6              divider_5          divider_6          VSS              rppd w=0.5u l=38u  $ divider unit
+Xdivider_7              divider_6          VTOP               VSS              rppd w=0.5u l=38u  $ divider unit
+Xdivider_8              VTOP               VREFN              VSS              rppd w=0.5u l=38u  $ divider unit, VTOP to VREFN
 
 * decoupling, 3.9 pF
-Xdecap_1                VTOP               VSS                cap_cmim w=36u l=36u  $ 1.95 pF, VTOP kick under 50 mV at tt
+Xdecap_1                VTOP               VSS                cap_cmim w=36u l=36u  $ 1.95 pF, VTOP kicks of about 50 mV at tt
 Xdecap_2                VTOP               VSS                cap_cmim w=36u l=36u  $ second half of the 3.9 pF
 
 .ends sampling_switch

@@ -46,6 +46,40 @@ def test_offset_keeps_its_sign():
     assert linearity.offset(INPUTS, ideal_code(INPUTS) - 4) == pytest.approx(-4)
 
 
+@pytest.mark.parametrize("gain, expected", [(1.007, 0.7), (0.993, -0.7), (2.0, 100.0)])
+def test_gain_error_keeps_its_size_and_sign(gain, expected):
+    codes = gain * (ideal_code(INPUTS) - 511.5) + 511.5 + 3.0
+    assert linearity.gain_error_pct(INPUTS, codes) == pytest.approx(expected)
+
+
+def test_gain_error_of_an_ideal_converter():
+    # end-point codes 12 and 1011 span 999 codes over 1.56 V, 640.4 per volt
+    codes = np.floor(INPUTS / LSB_V + 512)
+    assert linearity.gain_error_pct(INPUTS, codes) == pytest.approx(0.0601, abs=1e-3)
+
+
+def test_gain_error_takes_the_extreme_inputs_in_either_order():
+    codes = ideal_code(INPUTS).copy()
+    codes[0] -= 5.0
+    codes[2] += 40.0
+    forward = linearity.gain_error_pct(INPUTS, codes)
+    backward = linearity.gain_error_pct(INPUTS[::-1], codes[::-1])
+    assert forward == pytest.approx(100 * 5.0 * LSB_V / 1.56)
+    assert backward == pytest.approx(forward)
+
+
+@pytest.mark.parametrize("vins, codes", [
+    ([0.1], [1]),
+    ([0.1, 0.2, 0.3], [1, 2]),
+    ([0.1, float("nan")], [1, 2]),
+    ([0.1, 0.2], [1, float("inf")]),
+    ([0.2, 0.2], [1, 2]),
+])
+def test_gain_error_rejects_bad_input(vins, codes):
+    with pytest.raises(ValueError):
+        linearity.gain_error_pct(vins, codes)
+
+
 def test_zero_volts_sits_between_511_and_512():
     assert ideal_code(0.0) == pytest.approx(511.5)
     assert ideal_code(0.8) == pytest.approx(1023.5)

@@ -15,7 +15,7 @@ amp_loop: residue amplifier differential and common-mode loop gain
 
 .param fast    = 1
 .param rtg     = 200
-.param rtop    = 100
+.param rtop    = 300
 .param ibias   = 10u
 
 * --------------------------------------------------------------------------

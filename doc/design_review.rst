@@ -158,3 +158,100 @@ design as follows.
      - The comparator's offset samples run at all four corners as a project row.
        The model's mismatch row follows when the model is built.
      - comp_offset at every corner (project row)
+
+3 Review at the first landing
+=============================
+
+The landed netlists were run at the four corners of that time and at crossings of
+the specification's ranges, and a further reading of the amended plan worked its
+budgets by arithmetic. The findings and the way each was taken into the design are
+given below. Findings 24 to 28 come from the reading of the amended plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Fast and hot at low supply lies inside the specification's ranges but was no
+       corner. There the off NMOS switches on X conduct once a full-scale first trial
+       takes X to -0.09 V, and three slow DC inputs gave 4.2 LSB after end-point
+       correction (limit 2).
+     - serious
+     - ff_hot is the fifth corner. The charge lost off X over the slow coarse search
+       is budgeted at 0.25 LSB at every corner, with X above -0.15 V.
+     - adc_slow and adc_fast at ff_hot; x_hold droop_lsb (project row) at every
+       corner
+   * - 19
+     - The differential margin in the hold-with-DAC state was 59.1 degrees at ff_hot
+       in the fast setting, under the 60 degrees of the specification.
+     - serious
+     - The 59.1 degrees came from a phase reference at 1 kHz, where leakage at
+       ff_hot leads by about 28 degrees. The margin is now read from the absolute
+       phase of the loop gain, and a step in the same state settles with no
+       overshoot. The margins are held to 65 and 55 degrees at five corners on the
+       schematic.
+     - amp_loop pm_deg at five corners; amp_pm_drawn on the extracted amplifier
+   * - 20
+     - The VTOP divider drew 62 uA from each reference, so the 50 ohm sources moved
+       the span to 0.794 V and the gain 0.7% high.
+     - moderate
+     - A divider of eight rppd bars draws 5 uA, which moves the span by 0.06%.
+       adc_fast prints the uncorrected gain error.
+     - adc_fast gain_error_pct
+   * - 21
+     - amp_loop instantiated the amplifier's inner subcircuits, which were not listed
+       cells, so its rows would never see the layout.
+     - moderate
+     - The amplifier is three leaf cells (core, network, phase logic), which every
+       bench instantiates and both configurations list. residue_amp is a parent
+       that the decks include.
+     - amp_loop rows reported on the extracted cells
+   * - 22
+     - The common-mode margin was 52.4 degrees at ss_cold before any wiring.
+     - moderate
+     - As 19.
+     - amp_loop cm_pm_deg at five corners, schematic and extracted
+   * - 23
+     - At the start of RESAMPLE the bottom plates kick the outputs (AON to 0.81 V,
+       AOP to 0.33 V at ss_hot), which recover in about 30 of the 50 ns.
+     - minor
+     - None. The margin is recorded.
+     - residue gain rows in both settings
+   * - 24
+     - Five corners, the extracted amplifier and the mismatch runs add up to about
+       212 CPU minutes, over the 30-minute aim of CI.
+     - moderate
+     - CPU recorded per bench, short mismatch benches, the amplifier offset from a
+       single short conversion.
+     - CPU table of the README
+   * - 25
+     - A 60 degree margin target equals the limit, and extraction can only lower it.
+     - serious
+     - Schematic targets of 65 and 55 degrees at five corners.
+     - amp_loop at five corners; amp_pm_drawn
+   * - 26
+     - A model without the reference span gives 1011 where the transistors give 1015
+       at +0.78 V.
+     - serious
+     - The IP's load moves the span by under 0.1%; the model is to take the span and
+       VTOP as the IP loads them.
+     - adc_fast gain_error_pct; agreement rows (model not built yet, listed)
+   * - 27
+     - Leakage off X lost about 23 fC in one slow step at ff_hot, and a model without
+       it fails agreement_slow by 6 LSB.
+     - serious
+     - The budget is on the charge lost over the whole slow coarse search, measured
+       by x_hold at every corner.
+     - x_hold (project row); agreement_slow (model not built yet, listed)
+   * - 28
+     - The landed sizes give an amplifier offset of 4.8 mV at 3 sigma against the
+       4 mV budget, a third from the CMFB devices.
+     - moderate
+     - A 200u/0.4u input pair, 320u/1.5u sinks and 40u/1.5u CMFB devices. The CMFB
+       devices sit in the centre of the first sink row of the layout.
+     - residue offset_in_mv under mismatch (project row)

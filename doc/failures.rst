@@ -9,7 +9,7 @@ donestep_adc failure log
 Each entry is a failure met while the design was built, with its cause and the
 fix that was taken. Entries are in the order they were met. Every figure in them
 comes from a schematic run of the block's own bench (or of adc_fast in 5.1) at the
-typical corner, unless the entry names another corner.
+typical corner, unless the entry names another corner or an extracted layout.
 
 1 Sequencer
 ===========
@@ -62,6 +62,18 @@ typical corner, unless the entry names another corner.
    gate directly, all stacks use minimum length, and break-before-make comes from
    feedback of each driver's partner into a NAND3/NOR3, which leaves 187 devices.
 
+3.5 Charge lost off the top plates at ff_hot
+   x_hold lost 7.5 LSB over the slow coarse search of a full-scale input at ff_hot
+   (28.6 fC). Cause: the off top-plate and join switches conduct in subthreshold
+   once X falls to -0.08 V. Longer channels leak more in this kit (73 nA/um at
+   0.5 um against 9 nA/um at 0.13 um). First fix: top-plate switches of 4 um in
+   place of 16 um, which left 1.44 LSB.
+
+3.6 Reference span moved by the VTOP divider
+   The divider drew 62 uA from each reference, and adc_fast's gain error was 1.06%
+   at ss_cold. Fix: a divider of eight rppd bars that draws 5 uA, which moves the
+   span by 0.06%.
+
 4 Residue amplifier
 ===================
 
@@ -89,6 +101,44 @@ typical corner, unless the entry names another corner.
    the DAC drivers letting go, and its channel charge split unevenly. Fix: a 4 um
    switch driven two gates from the pin, which leaves -0.2%.
 
+4.6 Phase margin of 59.1 degrees at ff_hot (amp_loop, fast, hold with the DAC)
+   Cause: the margin was taken from the phase relative to 1 kHz. At ff_hot the off
+   reset switches leak, which makes the feedback factor a high-pass near 1 kHz with
+   about 28 degrees of lead there, and that lead was subtracted from every margin. A
+   1 mV differential step in the same state settled with no overshoot. Fix: the
+   margin is read from the absolute phase of the loop gain, and both margins are
+   forced to fail when any loop starts outside the right half-plane.
+
+4.7 Common-mode loop lost at ff_hot in the slow setting
+   A sink ratio that left the CMFB devices a tenth of the current gave 31 dB of
+   differential gain and a common-mode loop that never crossed unity. Cause: the
+   fixed sinks alone carried more than the input pair and the loads needed, and the
+   control node clamped at 0 V. Fix: the sink ratio is set 10% low, so the CMFB
+   devices keep at least a tenth of the current at every corner.
+
+4.8 Amplifier offset of 5.3 mV at 3 sigma
+   Cause: the length spread of the 0.18 um input pair and of the sinks, on 12 samples
+   of residue at tt. Fix: a 200u/0.4u input pair, 320u/1.5u sinks and 40u/1.5u
+   CMFB devices, which gave 0.91 mV sigma. The larger input gate lowers the hold
+   loop's feedback factor, and RESAMPLE now recovers to 0.1% in 48 ns at ss_hot
+   against 34 ns before (finding 23 of the design review).
+
+4.9 Load current set by a resistor drop
+   The PMOS loads carried 149 uA against 220 uA from their mirror ratio. Cause:
+   their VSD was held at 0.17 V by the Xrpc drop, so the mirror's diode and its
+   outputs sat at different VSD. Fix: a master leg with a replica of the cascode,
+   so the master sees the loads' own VSD.
+
+4.10 Booster cascodes below saturation
+   Xb3p sat 135 mV under its VDSAT at ff_hot. Fix: the diode-side cascodes were
+   removed and the cascode gate comes from a replica stack, which leaves at least
+   25 mV above VDSAT on every booster device at every corner.
+
+4.11 Residue gain of 14.2 with the first drawn network (residue, tt, extracted)
+   Cause: the extraction put 24 fF between AON and SUMN and 13.5 fF between AOP and
+   SUMP outside the MIM devices, in parallel with the 152 fF of C_F. Fix: see the
+   layout notes below.
+
 5 Benches
 =========
 
@@ -97,3 +147,28 @@ typical corner, unless the entry names another corner.
    print step when no maximum step is given, and the decks asked for 50 ps. Fix: a
    0.5 ns print step with a 1 ns maximum, trapezoidal integration and reltol 1e-3,
    which gave the same codes as reltol 1e-4.
+
+6 Layout
+========
+
+6.1 Output capacitor top plates open
+   signoff extract found the core's 16 um output capacitors unconnected. Cause: the
+   16 by 16 um cap_cmim PCell draws its TopMetal1 0.44 um inside the MIM, while the
+   5 by 5 um one draws it 0.02 um outside, so a tab started at the MIM edge missed
+   the plate. Fix: the tab starts from the PCell's own TopMetal1.
+
+6.2 Latch-up and well spacing errors in the core
+   The kit's deck reported LU.a and NBL.b. Cause: ties 28 um apart left actives more
+   than 20 um from a tie, and two well ties were drawn side by side. Fix: ties within
+   19 um at symmetric places inside the interdigitated groups, one tie per run edge,
+   and 3.4 um between wells of different nets.
+
+6.3 Minimum-area and spacing errors in the network
+   The first network drawing reported M2.d, M4.d and TM1.b. Cause: lone via pads
+   under the minimum area, and a TopVia1 pad 1.53 um from the dummy ring's
+   TopMetal1. Fix: larger pads, and the via moved 0.2 um.
+
+6.4 Ideal wire loads in the drawn cells' schematics
+   LVS refused both schematics. Cause: the estimated wire loads are ideal
+   capacitors, which a drawn cell must not keep. Fix: the estimates were removed
+   from the two drawn cells, whose extraction now carries the wiring.

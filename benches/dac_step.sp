@@ -85,16 +85,19 @@ Raon           amp_cm      AON     2k
 * Run and figures
 * ----------------------------------------------------------------------------
 
-* Tracking error at the end of SAMPLE, settling 12.5 ns after the code step
-* against 45 ns after it, and the extremes of X from SAMPLE on
+* Tracking error at the end of SAMPLE, at the bottom plates and across the
+* MSB capacitors, settling 12.5 ns after the code step against 45 ns after
+* it, and the extremes of X from SAMPLE on
 .control
 save v(xp) v(xn) v(bpp5) v(bpn5) v(vtop) v(inp_source) v(inn_source)
 tran 10p 235n 0 0.25n
 let xd = v(xp) - v(xn)
 let error_p = v(bpp5) - v(inp_source)
 let error_n = v(bpn5) - v(inn_source)
+let error_cap = (v(bpp5) - v(xp)) - (v(bpn5) - v(xn)) - (v(inp_source) - v(inn_source))
 meas tran track_p   find error_p at=60n
 meas tran track_n   find error_n at=60n
+meas tran track_cap find error_cap at=60n
 meas tran step_end  find xd at=197.5n
 meas tran step_last find xd at=230n
 meas tran xp_min    min v(xp) from=10n to=235n
@@ -106,6 +109,7 @@ let track_error_mv = 1000 * abs(track_p)
 if abs(track_n) > abs(track_p)
   let track_error_mv = 1000 * abs(track_n)
 end
+let track_cap_error_mv = 1000 * abs(track_cap)
 let dac_settle_mv = 1000 * abs(step_end - step_last)
 let x_min_v = xp_min
 if xn_min < xp_min
@@ -117,6 +121,7 @@ if xn_max > xp_max
 end
 let vtop_v = vtop_sample
 echo "track_error_mv = $&track_error_mv"
+echo "track_cap_error_mv = $&track_cap_error_mv"
 echo "dac_settle_mv = $&dac_settle_mv"
 echo "x_min_v = $&x_min_v"
 echo "x_max_v = $&x_max_v"

@@ -24,25 +24,40 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------------
 # Network: rows bottom up, and the order of the tracks
 # ----------------------------------------------------------------------------
-NETWORK_NMOS = ["ptap", "Xjp", "Xjn", "Xrip", "Xrin", "Xros", "Xcdi", "Xspb", "Xsnb",
-                "Xopa1", "Xopb1", "Xona1", "Xonb1", "ptap"]
-NETWORK_PMOS = ["ntap", "Xspa", "Xsna", "Xopa2", "Xopb2", "Xona2", "Xonb2", "ntap"]
+# Each side's summing node switches stand at the end of the NMOS row, past a
+# substrate tie that keeps them off the output switches.
+NETWORK_NMOS = ["ptap", "Xjp1", "Xjp2", "Xrip", "ptap", "Xopa1", "Xopb1", "Xspb", "Xcdi", "Xros",
+                "Xsnb", "Xonb1", "Xona1", "ptap", "Xrin", "Xjn2", "Xjn1", "ptap"]
+NETWORK_PMOS = ["ntap", "Xopa2", "Xopb2", "Xspa", "Xsna", "Xonb2", "Xona2", "ntap"]
 
 # C_F units bottom up: p and n for the two sides, d for a dummy on VSS
-CF_PATTERN = ["dddddd",
-              "dpnnpd",
-              "dpnnpd",
-              "dddddd"]
+CF_PATTERN = ["ddddddd",
+              "dpndnpd",
+              "dpndnpd",
+              "ddddddd"]
 
-# CMFB units bottom up, by the net of each unit's bottom plate
-CMFB_PATTERN = [["cpb", "cpa", "cpb", "cpa", "cpb", "cpa", "cpb"],
-                ["cnb", "cna", "cnb", "cna", "cnb", "cna", "cnb"]]
+# CMFB units bottom up, by the net of each unit's bottom plate; the n side's
+# array is the mirror image of the p side's, at the far side of C_F
+CMFB_PATTERN = {"p": [["cpa", "cpb", "cpa", "cpb"],
+                      ["cpb", "cpa", "cpb"]],
+                "n": [["cna", "cnb", "cna", "cnb"],
+                      ["cnb", "cna", "cnb"]]}
 
-# The two sides' tracks are parted by a quiet one, and the n side's spines
-# stand at the right.
-NETWORK_TRACKS = ["XP", "JOIN", "XN", "AOP", "SUMP", "VSS", "SUMN", "AON", "CMFB", "RST", "VTOP", "RSTB",
-                  "VDD", "SENSE", "cpa", "cpb", "SENSEB", "cna", "cnb", "VREFP", "VREFN"]
-NETWORK_RIGHT  = ["XN", "SUMN", "AON", "cna", "cnb"]
+# Tracks bottom up. A shield mark (|) is a grounded track between its two
+# neighbours; the summing nodes and the top plates X sit between shields or
+# quiet nets, apart from the outputs and the CMFB plates, which follow the
+# outputs while the amplifier is busy.
+NETWORK_TRACKS = ["|", "SUMP", "VTOP", "SUMN", "|", "join_mid_p", "XP", "JOIN", "XN", "join_mid_n", "|",
+                  "AOP", "AON", "|", "cpa", "cna", "|", "cpb", "cnb", "|", "CMFB", "VSS", "RST", "RSTB", "VDD",
+                  "SENSE", "SENSEB", "VREFP", "VREFN"]
+
+# Spines left and right of the rows, from the outermost in, alike on both sides
+NETWORK_SPINES = (["|", "SUMP", "|", "AOP", "cpa", "|", "cpb", "|", "VSS"],
+                  ["|", "SUMN", "|", "AON", "cna", "|", "cnb", "|", "CMFB"])
+
+# Pairs whose tracks are drawn to equal length
+NETWORK_PAIRS  = [("SUMP", "SUMN"), ("join_mid_p", "join_mid_n"), ("XP", "XN"), ("AOP", "AON"), ("cpa", "cna"),
+                  ("cpb", "cnb")]
 
 PIECE_GAP  = 0.5
 WELL_GAP   = 3.4
@@ -102,14 +117,17 @@ def cf_array(canvas, left, width, length, pattern, sides, dummy_net):
         for c in range(cols):
             pieces.mim_unit(canvas, width, length, *corner(r, c))
 
-    # plates joined along the ring and down each column
+    # dummy plates joined along the ring
+    # Active units are joined only by the TopMetal2 rise and the Metal4 drop
+    # of their column: a TopMetal1 or Metal5 bridge between two of them adds
+    # fringe capacitance across C_F.
     for r in range(rows):
         for c in range(cols):
             kind, (x, y) = pattern[r][c], corner(r, c)
             if c + 1 < cols and kind == "d" and pattern[r][c + 1] == "d":
                 canvas.rect("TopMetal1", x + width + 0.02, y - 0.02, x + px - 0.02, y + length + 0.02)
                 canvas.rect("Metal5", x + width + 0.6, y - 0.6, x + px - 0.6, y + length + 0.6)
-            if r + 1 < rows and kind == pattern[r + 1][c]:
+            if r + 1 < rows and kind == "d" and pattern[r + 1][c] == "d":
                 canvas.rect("TopMetal1", x - 0.02, y + length + 0.02, x + width + 0.02, y + py - 0.02)
                 canvas.rect("Metal5", x - 0.6, y + length + 0.6, x + width + 0.6, y + py - 0.6)
 
@@ -135,8 +153,9 @@ def cf_array(canvas, left, width, length, pattern, sides, dummy_net):
         canvas.square("TopVia2", rise, pad + 2.25, 0.9)
         canvas.stack(rise, pad + 0.85, "TopMetal1", "Metal3")
         slots.append(Slot(top_net, rise, pad + 0.85, "Metal3"))
-        via_y = corner(active[-1], c)[1] + length + 0.3
-        canvas.via("Via4", drop, via_y)
+        for r in active:
+            canvas.via("Via4", drop, corner(r, c)[1] + length + 0.3)
+        via_y = corner(active[0], c)[1] + length + 0.3
         canvas.rect("Metal4", drop - 0.2, via_y - 0.2, drop + 0.2, pad + 1.05)
         slots.append(Slot(bottom_net, drop, pad + 0.85, "Metal4"))
 
@@ -153,30 +172,38 @@ def cf_array(canvas, left, width, length, pattern, sides, dummy_net):
     return Piece("cf_array", pieces.db.DBox(left, 0, right, pad + 3.2), slots)
 
 
-def cmfb_array(canvas, left, width, length, pattern, top_net):
-    """CMFB units under one TopMetal1 plate; each unit's bottom plate leaves at the top edge."""
-    if len(pattern) != 2:
-        raise RuntimeError("the CMFB array is drawn in two rows")
+def cmfb_array(canvas, left, width, length, pattern, top_net, mirror=False):
+    """CMFB units under one TopMetal1 plate; each unit's bottom plate leaves at the top edge.
+
+    The plate's tab stands right of the units, or left of them when mirrored."""
     px = py = snap(width + 1.5)
-    x0, y0 = snap(left + 0.6), 0.6
-    cols = len(pattern[0])
+    rows, cols = len(pattern), max(map(len, pattern))
+    tab_room = 2.6
+    x0, y0 = snap(left + 0.6 + (tab_room if mirror else 0.0)), 0.6
     slots = []
-    exit_y = y0 + py + length + 0.3
+    exit_y = y0 + (rows - 1) * py + length + 0.3
     for r, row in enumerate(pattern):
         for c, net in enumerate(row):
-            x, y = x0 + c * px, y0 + r * py
+            x, y = x0 + (cols - 1 - c if mirror else c) * px, y0 + r * py
             pieces.mim_unit(canvas, width, length, x, y)
-            drop = x + 0.6 if r == 1 else x + width - 0.6
-            canvas.via("Via4", drop, y + length + 0.3, alone=("Metal4",) if r == 1 else ())
-            if r == 0:
+            inset = 0.6 if (r == rows - 1) != mirror else width - 0.6
+            drop = x + inset
+            canvas.via("Via4", drop, y + length + 0.3, alone=("Metal4",) if r == rows - 1 else ())
+            if r < rows - 1:
                 canvas.rect("Metal4", drop - 0.2, y + length + 0.1, drop + 0.2, exit_y + 0.2)
             slots.append(Slot(net, drop, exit_y, "Metal4"))
     right = x0 + (cols - 1) * px + width
-    canvas.rect("TopMetal1", x0 - 0.02, y0 - 0.02, right + 2.6, y0 + py + length + 0.02)
-    tab_x, tab_y = right + 1.8, y0 + (py + length) / 2
+    top = y0 + (rows - 1) * py + length + 0.02
+    if mirror:
+        canvas.rect("TopMetal1", x0 - tab_room, y0 - 0.02, right + 0.02, top)
+        tab_x = x0 - 1.8
+    else:
+        canvas.rect("TopMetal1", x0 - 0.02, y0 - 0.02, right + tab_room, top)
+        tab_x = right + 1.8
+    tab_y = y0 + ((rows - 1) * py + length) / 2
     canvas.stack(tab_x, tab_y, "TopMetal1", "Metal3")
     slots.append(Slot(top_net, tab_x, tab_y, "Metal3"))
-    return Piece("cmfb_array", pieces.db.DBox(left, 0, right + 2.6, y0 + py + length + 0.6), slots)
+    return Piece("cmfb_array", pieces.db.DBox(left, 0, right + (0.6 if mirror else tab_room), top + 0.58), slots)
 
 
 def cap_size(devices, name):
@@ -201,11 +228,12 @@ def draw_network(out):
         if drawn != len(units.get(nets, [])):
             raise RuntimeError(f"C_F side {side}: {drawn} units drawn, {len(units.get(nets, []))} in the schematic")
     cmfb_net = devices["Xcpa1"].nodes[0]
-    for net in {net for row in CMFB_PATTERN for net in row}:
-        drawn = sum(row.count(net) for row in CMFB_PATTERN)
+    cmfb_rows = [row for side in CMFB_PATTERN.values() for row in side]
+    for net in {net for row in cmfb_rows for net in row}:
+        drawn = sum(row.count(net) for row in cmfb_rows)
         if drawn != len(units.get((cmfb_net, net), [])):
             raise RuntimeError(f"CMFB group {net}: {drawn} units drawn, {len(units.get((cmfb_net, net), []))} in the schematic")
-    drawn_caps = sum(len(line) for line in CF_PATTERN) - sum(line.count("d") for line in CF_PATTERN) + sum(map(len, CMFB_PATTERN))
+    drawn_caps = sum(len(line) for line in CF_PATTERN) - sum(line.count("d") for line in CF_PATTERN) + sum(map(len, cmfb_rows))
     if drawn_caps != sum(map(len, units.values())):
         raise RuntimeError("the schematic has capacitors that no pattern draws")
     listed = set(NETWORK_NMOS + NETWORK_PMOS)
@@ -213,7 +241,7 @@ def draw_network(out):
     if left_out:
         raise RuntimeError(f"no place for {left_out}")
 
-    left = snap(SPINE_ROOM * (len(NETWORK_TRACKS) + 1))
+    left = snap(SPINE_ROOM * (len(NETWORK_SPINES[0]) + 2))
     nmos = pieces.build_row(canvas, "nmos", row_items(canvas, devices, NETWORK_NMOS, "VSS",
                                                       finger_height(devices, NETWORK_NMOS)), left)
     pmos = pieces.build_row(canvas, "pmos", row_items(canvas, devices, NETWORK_PMOS, "VDD",
@@ -221,12 +249,13 @@ def draw_network(out):
     cf_w, cf_l = cap_size(devices, "Xcfp1")
     cm_w, cm_l = cap_size(devices, "Xcpa1")
     caps = pieces.build_row(canvas, "caps", [
-        (0, lambda x: cf_array(canvas, x, cf_w, cf_l, CF_PATTERN, sides, "VSS")),
-        (2.0, lambda x: cmfb_array(canvas, x, cm_w, cm_l, CMFB_PATTERN, cmfb_net)),
+        (0, lambda x: cmfb_array(canvas, x, cm_w, cm_l, CMFB_PATTERN["p"], cmfb_net)),
+        (2.0, lambda x: cf_array(canvas, x, cf_w, cf_l, CF_PATTERN, sides, "VSS")),
+        (2.0, lambda x: cmfb_array(canvas, x, cm_w, cm_l, CMFB_PATTERN["n"], cmfb_net, mirror=True)),
     ], left)
     rows = [nmos, pmos, caps]
-    pieces.stack_rows(canvas, rows, NETWORK_TRACKS, 0.0)
-    pieces.join_tracks(canvas, rows, ports, NETWORK_TRACKS, NETWORK_RIGHT)
+    pieces.stack_rows(canvas, rows, NETWORK_TRACKS, 0.0, centre=caps.box.center().x)
+    pieces.join_tracks(canvas, rows, ports, NETWORK_SPINES, "VSS", NETWORK_PAIRS, caps.box.center().x)
     path = Path(out) / "residue_amp_network.gds"
     canvas.write(path)
     return path, canvas.top.dbbox()
@@ -272,11 +301,18 @@ CORE_ROWS = [
                    "tap:lmc", "Xlc", "tap:pcs", "Xm9"]),
 ]
 
-CORE_TRACKS = ["INP", "VDD", "INN", "tail", "OUTP", "VSS", "OUTN", "vpc", "foldp", "vbn", "foldn", "CMFB",
-               "gbp", "vbc", "gbn", "vfold", "ptp", "vbl", "ptn", "btp", "vbp1", "btn", "bdp", "bop", "bdn",
-               "bon", "bsp", "bsn", "IBIAS", "FAST", "fastb", "fastq", "l2", "l4", "l8", "m8", "lmc", "vbp2",
-               "pcd", "pcs"]
-CORE_RIGHT  = ["INN", "OUTN", "foldn", "gbn", "ptn", "btn", "bdn", "bon", "bsn"]
+# Tracks bottom up: the two nets of each pair side by side between shields,
+# so that each has the other and a shield for neighbours; the shared nets
+# above them
+CORE_PAIRS  = [("INP", "INN"), ("foldp", "foldn"), ("gbp", "gbn"), ("OUTP", "OUTN"), ("ptp", "ptn"),
+               ("bsp", "bsn"), ("bop", "bon"), ("bdp", "bdn"), ("btp", "btn")]
+CORE_SHARED = ["VDD", "tail", "VSS", "vbn", "CMFB", "vpc", "vbc", "vfold", "vbl", "vbp1", "vbp2", "IBIAS",
+               "FAST", "fastb", "fastq", "l2", "l4", "l8", "m8", "lmc", "pcd", "pcs"]
+CORE_TRACKS = [net for pair in CORE_PAIRS for net in ("|", *pair)] + ["|", *CORE_SHARED]
+
+# Spines from the outermost in, alike on both sides; the shared nets beyond the left half's
+CORE_SPINES = ([*CORE_SHARED, *[net for p, _ in reversed(CORE_PAIRS) for net in ("|", p)], "|"],
+               [*[net for _, n in reversed(CORE_PAIRS) for net in ("|", n)], "|"])
 
 TAP_REACH = 19.0  # the kit allows 20 um from any active to its tie
 
@@ -483,15 +519,16 @@ def draw_core(out):
         if drawn.get(name) != wanted:
             raise RuntimeError(f"{name}: {drawn.get(name, 0)} fingers drawn, {wanted} in the schematic")
     nets = {net for device in devices.values() for net in device.nodes}
-    order = [net for net in CORE_TRACKS if net in nets] + sorted(nets - set(CORE_TRACKS))
+    order = [net for net in CORE_TRACKS if net in nets or net == pieces.SHIELD] + sorted(nets - set(CORE_TRACKS))
     for net in sorted(nets - set(CORE_TRACKS)):
         print(f"note: {net} has no place in the track order and goes last")
 
-    left = snap(SPINE_ROOM * (len(CORE_TRACKS) + 1))
+    left = snap(SPINE_ROOM * (len(CORE_SPINES[0]) + 2))
     rows = [pieces.build_row(canvas, name, core_items(canvas, devices, entries), left) for name, entries in table]
     widest = max(row.box.width() for row in rows)
     pieces.stack_rows(canvas, rows, order, 0.0, centre=left + widest / 2)
-    pieces.join_tracks(canvas, rows, ports, order, CORE_RIGHT)
+    spines = ([net for net in order if net not in CORE_TRACKS] + CORE_SPINES[0], CORE_SPINES[1])
+    pieces.join_tracks(canvas, rows, ports, spines, "VSS", CORE_PAIRS, left + widest / 2)
     path = Path(out) / "residue_amp_core.gds"
     canvas.write(path)
     return path, canvas.top.dbbox()

@@ -384,13 +384,29 @@ def draw_wells(canvas, row):
     return runs
 
 
+SHIELD = "|"   # in a track order, a grounded track or spine between its two neighbours
+
+
+def shielded(sequence):
+    """The sequence with each run of shield marks cut to one, and none at all if it holds no net."""
+    kept = []
+    for item in sequence:
+        if item == SHIELD and kept and kept[-1] == SHIELD:
+            continue
+        kept.append(item)
+    return kept if any(item != SHIELD for item in kept) else []
+
+
 def channel(canvas, row, order, base):
     """Tracks above a row, one a net in the order given, and a Metal3 rise from each slot to its track."""
-    nets = [net for net in order if any(slot.net == net for slot in row.slots)]
-    missing = {slot.net for slot in row.slots} - set(nets)
+    present = {slot.net for slot in row.slots}
+    missing = present - set(order)
     if missing:
         raise RuntimeError(f"row {row.name}: no track order for {sorted(missing)}")
-    row.tracks = {net: snap(base + CHANNEL_MARGIN + TRACK_WIDTH / 2 + n * TRACK_PITCH) for n, net in enumerate(nets)}
+    nets = shielded([net for net in order if net == SHIELD or net in present])
+    row.tracks = {}
+    for n, net in enumerate(nets):
+        row.tracks[f"{SHIELD}{n}" if net == SHIELD else net] = snap(base + CHANNEL_MARGIN + TRACK_WIDTH / 2 + n * TRACK_PITCH)
     for slot in row.slots:
         track = row.tracks[slot.net]
         canvas.stack(slot.x, slot.y, slot.metal, "Metal3")
@@ -400,32 +416,75 @@ def channel(canvas, row, order, base):
     return snap(top)
 
 
-def join_tracks(canvas, rows, ports, order, right_nets=()):
+def join_tracks(canvas, rows, ports, spines, ground=None, pairs=(), centre=None):
     """Draws each track from its leftmost slot to its rightmost, and a spine for each net on several channels.
 
-    Spines stand left of the rows, but those of right_nets stand right of
-    them, so that the tracks of the two halves of a differential circuit run
-    apart."""
+    spines holds the nets whose spines stand left of the rows and those that
+    stand right of them, each list from the outermost in, so that the tracks
+    of the two halves of a differential circuit run apart. Shield marks in a
+    track order or a spine list become tracks and spines of the net ground,
+    which run the whole width and meet at every crossing. The two tracks of
+    each of pairs in a channel reach as far as each other's mirror image
+    about centre, so that both halves carry the same length."""
     owners = {}
     for row in rows:
         for net in row.tracks:
-            owners.setdefault(net, []).append(row)
-    spines = [net for net in order if len(owners.get(net, [])) > 1]
+            if not net.startswith(SHIELD):
+                owners.setdefault(net, []).append(row)
+    shared = {net for net, held in owners.items() if len(held) > 1}
+    listed = [net for sequence in spines for net in sequence if net != SHIELD]
+    if shared - set(listed) or len(listed) != len(set(listed)):
+        raise RuntimeError(f"each net on several channels needs one spine: {sorted(shared - set(listed))}")
+    lefts, rights = (shielded([net for net in sequence if net == SHIELD or net in shared]) for sequence in spines)
+    shields = any(net.startswith(SHIELD) for row in rows for net in row.tracks) or SHIELD in lefts + rights
+    if shields and ground is None:
+        raise RuntimeError("shield marks need a ground net")
+    if shields and ground not in shared:
+        lefts.insert(0, ground)
     left = min(row.box.left for row in rows) - 1.0
     right = max(row.box.right for row in rows) + 1.0
-    lefts = [net for net in spines if net not in right_nets]
-    rights = [net for net in spines if net in right_nets]
-    spine_x = {net: snap(left - n * SPINE_PITCH) for n, net in enumerate(reversed(lefts))}
-    spine_x |= {net: snap(right + n * SPINE_PITCH) for n, net in enumerate(rights)}
+    names = [[f"{SHIELD}{side}{n}" if net == SHIELD else net for n, net in enumerate(reversed(sequence))]
+             for side, sequence in zip("LR", (lefts, rights))]
+    spine_x = {net: snap(left - n * SPINE_PITCH) for n, net in enumerate(names[0])}
+    spine_x |= {net: snap(right + n * SPINE_PITCH) for n, net in enumerate(names[1])}
+
+    # grounded tracks run the whole width
+    grounded = {(row.name, net) for row in rows for net in row.tracks if net.startswith(SHIELD) or net == ground}
+    full = (min(spine_x.values(), default=left), max(spine_x.values(), default=right))
+    ground_ys = sorted(row.tracks[net] for row in rows for net in row.tracks if (row.name, net) in grounded)
+    partner = {a: b for a, b in pairs} | {b: a for a, b in pairs}
     for row in rows:
+        reach = {net: [slot.x for slot in row.slots if slot.net == net] + ([spine_x[net]] if net in spine_x else [])
+                 for net in row.tracks}
         for net, y in row.tracks.items():
-            xs = [slot.x for slot in row.slots if slot.net == net] + ([spine_x[net]] if net in spine_x else [])
+            xs = list(reach[net])
+            if (row.name, net) in grounded:
+                xs += list(full)
+            if partner.get(net) in row.tracks:
+                xs += [2 * centre - x for x in reach[partner[net]]]
             canvas.rect("Metal4", min(xs) - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
-            if net in spine_x:
+            if net in spine_x and (row.name, net) not in grounded:
                 canvas.via("Via3", spine_x[net], y)
+
+    # spine spans: a net's own tracks, a shield's two neighbours, the ground net every grounded track
+    span = {net: [row.tracks[net] for row in owners[net]] for net in spine_x if net in owners}
+    if shields:
+        span[ground] = span.get(ground, []) + ground_ys
+    for sequence in names:
+        for n, net in enumerate(sequence):
+            if net.startswith(SHIELD):
+                ys = [y for other in sequence[max(n - 1, 0):n + 2] if not other.startswith(SHIELD) for y in span[other]]
+                inside = [y for y in ground_ys if min(ys) <= y <= max(ys)]
+                nearest = min(ground_ys, key=lambda y: min(abs(y - min(ys)), abs(y - max(ys))))
+                span[net] = ys + ([] if inside else [nearest])
     for net, x in spine_x.items():
-        ys = [row.tracks[net] for row in owners[net]]
+        ys = span[net]
         canvas.rect("Metal3", x - VERTICAL_WIDTH / 2, min(ys) - 0.145, x + VERTICAL_WIDTH / 2, max(ys) + 0.145)
+        if net == ground or net.startswith(SHIELD):
+            for y in ground_ys:
+                if min(ys) <= y <= max(ys):
+                    canvas.via("Via3", x, y)
+
     for port in ports:
         if port not in owners:
             raise RuntimeError(f"the port {port} is on no track")

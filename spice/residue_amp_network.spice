@@ -4,8 +4,10 @@
 
 .subckt residue_amp_network VDD VSS XP XN SUMP SUMN AOP AON CMFB VREFP VREFN VTOP JOIN RST RSTB SENSE SENSEB
 * top plates to the amplifier input, 400 ohm against the 2.45 pF DAC
-Xjp    XP      JOIN    SUMP  VSS   sg13_lv_nmos w=4u    l=0.13u        $ small for charge injection
-Xjn    XN      JOIN    SUMN  VSS   sg13_lv_nmos w=4u    l=0.13u        $ as Xjp
+Xjp1   XP      JOIN    join_mid_p  VSS   sg13_lv_nmos w=4u    l=0.13u  $ stack of two, 800 ohm, a third of the leakage off X
+Xjp2   join_mid_p  JOIN    SUMP  VSS   sg13_lv_nmos w=4u    l=0.13u  $ summing-node half of the stack
+Xjn1   XN      JOIN    join_mid_n  VSS   sg13_lv_nmos w=4u    l=0.13u  $ as Xjp1
+Xjn2   join_mid_n  JOIN    SUMN  VSS   sg13_lv_nmos w=4u    l=0.13u  $ as Xjp2
 
 * C_F reset
 Xrip   SUMP    RST     VTOP  VSS   sg13_lv_nmos w=1u    l=0.13u        $ small, its injection lands on C_F

@@ -12,9 +12,15 @@ import sys
 UNITS = [(5, 32), (4, 16), (3, 8), (2, 4), (1, 2), (0, 1), (6, 1)]
 
 # Gate sizes per tier: bit 5, bit 4, and the rest with the spare.
+# When the MSB drops, its n plate rises while bit 4's falls, with XN below
+# VTOP. The MSB's chain after a falling code (NAND rise, down_n fall, NOR
+# rise, up_n fall) is sized so that its rise takes hold about 50 ps before
+# bit 4's fall at ff_cold; taken the other way, the floating MSB plate
+# followed XN down to -0.22 V. Its NAND pull-down grows with the NAND's
+# load, so that both MSB takes at the start of a search keep their timing.
 TIERS = {
-    'large':  dict(nand_p='0.5u',  nand_n='0.45u', nor_n='0.3u',  nor_p='0.6u',
-                   down_n='0.3u',  down_p='0.3u',  up_p='0.6u',   up_n='0.3u'),
+    'large':  dict(nand_p='1u',    nand_n='0.6u',  nor_n='0.3u',  nor_p='1u',
+                   down_n='0.6u',  down_p='0.3u',  up_p='0.6u',   up_n='0.8u'),
     'medium': dict(nand_p='0.3u',  nand_n='0.3u',  nor_n='0.2u',  nor_p='0.45u',
                    down_n='0.2u',  down_p='0.3u',  up_p='0.3u',   up_n='0.3u'),
     'small':  dict(nand_p='0.15u', nand_n='0.3u',  nor_n='0.15u', nor_p='0.3u',

@@ -18,83 +18,7 @@ amp_loop: residue amplifier differential and common-mode loop gain
 .param rtop    = 300
 .param ibias   = 10u
 
-* --------------------------------------------------------------------------
-* Stand-in loads
-* --------------------------------------------------------------------------
-
-* 64 unit capacitors of one DAC side
-.subckt dac_side top bottom
-X1  top bottom cap_cmim w=5u l=5u
-X2  top bottom cap_cmim w=5u l=5u
-X3  top bottom cap_cmim w=5u l=5u
-X4  top bottom cap_cmim w=5u l=5u
-X5  top bottom cap_cmim w=5u l=5u
-X6  top bottom cap_cmim w=5u l=5u
-X7  top bottom cap_cmim w=5u l=5u
-X8  top bottom cap_cmim w=5u l=5u
-X9  top bottom cap_cmim w=5u l=5u
-X10 top bottom cap_cmim w=5u l=5u
-X11 top bottom cap_cmim w=5u l=5u
-X12 top bottom cap_cmim w=5u l=5u
-X13 top bottom cap_cmim w=5u l=5u
-X14 top bottom cap_cmim w=5u l=5u
-X15 top bottom cap_cmim w=5u l=5u
-X16 top bottom cap_cmim w=5u l=5u
-X17 top bottom cap_cmim w=5u l=5u
-X18 top bottom cap_cmim w=5u l=5u
-X19 top bottom cap_cmim w=5u l=5u
-X20 top bottom cap_cmim w=5u l=5u
-X21 top bottom cap_cmim w=5u l=5u
-X22 top bottom cap_cmim w=5u l=5u
-X23 top bottom cap_cmim w=5u l=5u
-X24 top bottom cap_cmim w=5u l=5u
-X25 top bottom cap_cmim w=5u l=5u
-X26 top bottom cap_cmim w=5u l=5u
-X27 top bottom cap_cmim w=5u l=5u
-X28 top bottom cap_cmim w=5u l=5u
-X29 top bottom cap_cmim w=5u l=5u
-X30 top bottom cap_cmim w=5u l=5u
-X31 top bottom cap_cmim w=5u l=5u
-X32 top bottom cap_cmim w=5u l=5u
-X33 top bottom cap_cmim w=5u l=5u
-X34 top bottom cap_cmim w=5u l=5u
-X35 top bottom cap_cmim w=5u l=5u
-X36 top bottom cap_cmim w=5u l=5u
-X37 top bottom cap_cmim w=5u l=5u
-X38 top bottom cap_cmim w=5u l=5u
-X39 top bottom cap_cmim w=5u l=5u
-X40 top bottom cap_cmim w=5u l=5u
-X41 top bottom cap_cmim w=5u l=5u
-X42 top bottom cap_cmim w=5u l=5u
-X43 top bottom cap_cmim w=5u l=5u
-X44 top bottom cap_cmim w=5u l=5u
-X45 top bottom cap_cmim w=5u l=5u
-X46 top bottom cap_cmim w=5u l=5u
-X47 top bottom cap_cmim w=5u l=5u
-X48 top bottom cap_cmim w=5u l=5u
-X49 top bottom cap_cmim w=5u l=5u
-X50 top bottom cap_cmim w=5u l=5u
-X51 top bottom cap_cmim w=5u l=5u
-X52 top bottom cap_cmim w=5u l=5u
-X53 top bottom cap_cmim w=5u l=5u
-X54 top bottom cap_cmim w=5u l=5u
-X55 top bottom cap_cmim w=5u l=5u
-X56 top bottom cap_cmim w=5u l=5u
-X57 top bottom cap_cmim w=5u l=5u
-X58 top bottom cap_cmim w=5u l=5u
-X59 top bottom cap_cmim w=5u l=5u
-X60 top bottom cap_cmim w=5u l=5u
-X61 top bottom cap_cmim w=5u l=5u
-X62 top bottom cap_cmim w=5u l=5u
-X63 top bottom cap_cmim w=5u l=5u
-X64 top bottom cap_cmim w=5u l=5u
-.ends dac_side
-
-* comparator input pair gates on one top-plate node
-.subckt comparator_load x vdd
-X1 vdd x vdd vdd sg13_lv_pmos w=8u l=0.13u
-X2 vdd x vdd vdd sg13_lv_pmos w=8u l=0.13u
-.ends comparator_load
+.include benches/amp_loads.inc
 
 * --------------------------------------------------------------------------
 * Supplies and references
@@ -393,40 +317,5 @@ echo "cm_pm_deg = $&cmpm"
 echo "ugf_mhz = $&ugf"
 echo "dc_gain_db = $&agdb"
 echo "loop_gain_db = $&lgdb"
-
-* open-loop gain across the output swing, amplify state, from fine DC
-* sweeps of the servo target that start at zero, where the operating
-* point is easiest to find
-option reltol=1e-5 vntol=1e-8 itl1=500 itl2=200
-dc vtgt 0 0.55 0.01
-let vod = v(aopa) - v(aona)
-let vid = v(inpa) - v(inna)
-let gdb = db(abs(deriv(vod)/deriv(vid)))
-let inside = abs(vod) lt 0.405
-let gup = vecmin(gdb + 1000*(1 - inside))
-let eup = vecmin(abs(vod) + 10*(gdb gt 66))
-set gup = "$&gup"
-set eup = "$&eup"
-dc vtgt 0 -0.55 -0.01
-let vod = v(aopa) - v(aona)
-let vid = v(inpa) - v(inna)
-let gdb = db(abs(deriv(vod)/deriv(vid)))
-let inside = abs(vod) lt 0.405
-let gain_swing_db = vecmin(gdb + 1000*(1 - inside))
-let edge = vecmin(abs(vod) + 10*(gdb gt 66))
-let gup = $gup
-let eup = $eup
-if gup < gain_swing_db
-  let gain_swing_db = gup
-end
-if eup < edge
-  let edge = eup
-end
-if edge > 0.56
-  let edge = 0.56
-end
-let swing_66db_v = edge - 0.01
-echo "gain_swing_db = $&gain_swing_db"
-echo "swing_66db_v = $&swing_66db_v"
 .endc
 .end

@@ -51,7 +51,7 @@ def mos(name, d, g, s, b, kind, w, note='', l='0.13u'):
     out(text)
 
 def cap(name, a, b, value, note):
-    out(f'{name:<24}{a:<19}{b:<19}{value:<5}$ {note}')
+    out(f'{name:<24}{a:<19}{b:<19}{value:<7}$ {note}')
 
 def rule(title):
     out('* ' + '-' * 76)
@@ -84,6 +84,15 @@ cap('Cw_XN', 'XN', 'VSS', '20f', 'top-plate wiring over the array')
 for side in 'PN':
     for bit, units in UNITS:
         cap(f'Cw_BP{side}{bit}', f'BP{side}{bit}', 'VSS', f'{units}f', 'bottom-plate wiring, 1 fF per unit')
+out()
+
+# The drawn 5 um unit extracts 0.41 fF from plate to plate beyond the device
+# itself, from its own TopMetal1 edge over the Metal5 margin. C_F is drawn and
+# carries it, so the DAC's units carry the same estimate to keep the ratio.
+for side, top in (('P', 'XP'), ('N', 'XN')):
+    for bit, units in UNITS:
+        cap(f'Cf_{side}{bit}', top, f'BP{side}{bit}', f'{0.41 * units:g}f',
+            'plate-to-plate fringe, 0.41 fF per unit')
 out()
 
 # ---------------------------------------------------------------- enable

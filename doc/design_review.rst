@@ -255,3 +255,111 @@ given below. Findings 24 to 28 come from the reading of the amended plan.
      - A 200u/0.4u input pair, 320u/1.5u sinks and 40u/1.5u CMFB devices. The CMFB
        devices sit in the centre of the first sink row of the layout.
      - residue offset_in_mv under mismatch (project row)
+
+4 Reading of two changes for the top-plate charge
+=================================================
+
+The charge lost off X at ff_hot stayed at 1.44 LSB after smaller top switches,
+against 0.25 LSB. Two changes were read by a reviewer who had no part in them and
+had only the specification and the plan: a bank of eight units per side that lifts
+X by 89 mV through the coarse search (A), and VTOP raised to 0.4 V (B). Each case
+below was worked by arithmetic. Neither change was built, because a change of the
+slow sequence (section 5) reaches the budget at less cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - A needs the bank on VREFN through FINE, but COARSE and FINE present the same
+       inputs to the DAC, so an AMPLIFY input alone cannot hold it there.
+     - moderate
+     - A registered sequencer output for the bank (not built).
+     - not built
+   * - 30
+     - A raises the comparator's common mode in COARSE by 89 mV, which B was charged
+       with and A was not.
+     - moderate
+     - Comparator benches at both levels (not built).
+     - not built
+   * - 31
+     - A lowers the feedback factor from 1/19 to 1/21, which adds about 0.2% of
+       residue gain error and 10% of amplifier offset referred to the input.
+     - minor
+     - Carried in the budgets (not built).
+     - not built
+   * - 32
+     - A shifts the coarse thresholds by 1.25 mV for each unit of parasitic imbalance
+       between the sides, because X no longer sits at VTOP at a coarse decision.
+     - minor
+     - Absorbed by the redundancy.
+     - not built
+   * - 33
+     - A loses a fraction of the lift charge into VTOP if the bank moves while a top
+       switch still conducts: 1% is 0.64 LSB of offset.
+     - minor
+     - The bank driven from the bit drivers' enable (not built).
+     - not built
+   * - 34
+     - B's X minimum of -0.028 V disagrees by 38 mV with the arithmetic (+0.01 V).
+     - moderate
+     - B not built.
+     - not built
+   * - 35
+     - B puts X at 0.82 V for the +0.84 V over-range input, above the plan's 0.8 V
+       ceiling, and narrows the tail and top-switch headroom at ss_cold.
+     - moderate
+     - B not built.
+     - not built
+
+5 Reading of the slow search at the fast step
+=============================================
+
+In the slow setting the search steps now take one clock, as in the fast setting,
+while AMPLIFY and RESAMPLE keep four clocks a step and SAMPLE fills the rest of
+the 80 clocks. The comparator and the DAC drivers are not scaled by the speed pin,
+so the fast setting already requires them to work in one clock. The reviewer had
+only the specification and the plan, and worked each case by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The predicted loss at ff_hot is 0.17 to 0.21 LSB against 0.25, and an input
+       of +-0.80 V, still inside the range, takes X 10 mV lower and uses the rest of
+       the margin.
+     - moderate
+     - x_hold runs at +-0.80 V, the ends of the range.
+     - x_hold (project rows) at five corners
+   * - 37
+     - x_hold held the first trial for 100 ns and would report about 0.8 LSB on a
+       design that meets the budget.
+     - minor
+     - x_hold runs the search as sequenced, 25 ns a trial in both settings.
+     - x_hold
+   * - 38
+     - A reset in the middle of a slow conversion now lands in SAMPLE and tests no
+       search or amplifier state.
+     - minor
+     - logic_bench resets inside each of the five phases in both settings, and
+       checks the slow phase lengths, the width of VALID and a change of setting at
+       conversion starts.
+     - logic_bench
+   * - 39
+     - The specification says that the pin switches the amplifier bias and the clock
+       rate, while the comparator and DAC now run at one rate in both settings.
+     - minor
+     - No limit ties the slow setting to a four-clock step. The README gives the
+       step lengths of each phase in both settings.
+     - README

@@ -1,6 +1,6 @@
-x_hold: charge lost off the floating top plates through a slow coarse search
+x_hold: charge lost off the floating top plates through a coarse search
 * ============================================================================
-* x_hold.sp   Top-plate charge loss through the slow coarse search
+* x_hold.sp   Top-plate charge loss through the coarse search
 * ============================================================================
 
 .include spice/sampling_switch.spice
@@ -10,28 +10,27 @@ x_hold: charge lost off the floating top plates through a slow coarse search
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 
 * The 1 Tohm shunt on every node lets the operating point converge at ss_cold.
-* It takes 0.3 pA from X, 0.2 aC over the search.
+* It takes 0.3 pA from X, 0.05 aC over the search.
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
 
-* Two conversions in one run, +0.78 V and then -0.78 V. Each samples for
-* 50 ns and runs the six 100 ns trials of the slow coarse search as the
-* sequencer would for that input. The first trial code 100000 then returns
-* for 40 ns, so that the difference of X at that code, 600 ns apart, is the
-* charge lost in between.
+* Two conversions in one run, +0.80 V and then -0.80 V. Each samples for
+* 50 ns and runs the six one-clock trials of the coarse search, the same in
+* both settings, as the sequencer would for that input. The first trial code
+* 100000 then returns for 40 ns, so that the difference of X at that code,
+* 150 ns apart, is the charge lost over the search.
 .param edge   = 100p
-.param step   = 100n
+.param step   = 25n
 .param tclk   = 25n
-.param span   = 800n
+.param span   = 400n
 .param track1 = 10n
 .param trial1 = {track1 + 50n}
 .param back1  = {trial1 + 6*step}
 .param track2 = {track1 + span}
 .param trial2 = {track2 + 50n}
 .param back2  = {trial2 + 6*step}
-.param settle = 30n
 
 * ----------------------------------------------------------------------------
 * Supply, references and input
@@ -43,8 +42,8 @@ Vrefn_source   refn_source 0       0.2
 Rrefp          refp_source VREFP   50
 Rrefn          refn_source VREFN   50
 
-Vinp_source    inp_source  0       pwl(0 0.99  {back1+50n} 0.99  {back1+51n} 0.21)
-Vinn_source    inn_source  0       pwl(0 0.21  {back1+50n} 0.21  {back1+51n} 0.99)
+Vinp_source    inp_source  0       pwl(0 1.0   {back1+50n} 1.0   {back1+51n} 0.2)
+Vinn_source    inn_source  0       pwl(0 0.2   {back1+50n} 0.2   {back1+51n} 1.0)
 Rinp           inp_source  VINP    50
 Rinn           inn_source  VINN    50
 
@@ -53,15 +52,14 @@ Rinn           inn_source  VINN    50
 * ----------------------------------------------------------------------------
 
 * RESAMPLE is high for the first 2 ns so that X starts defined, and again
-* between the conversions. The two conversions start 800 ns apart, so that
-* EN keeps the step of both.
+* between the conversions.
 Vtrack    track_source    0  pwl(0 0  {track1} 0  {track1+edge} {vdd}  {trial1} {vdd}  {trial1+edge} 0
 +                                {track2} 0  {track2+edge} {vdd}  {trial2} {vdd}  {trial2+edge} 0)
 Vresample resample_source 0  pwl(0 {vdd}  2n {vdd}  {2n+edge} 0  {back1+40n} 0  {back1+40n+edge} {vdd}
 +                                {track2-10n} {vdd}  {track2-10n+edge} 0)
 
-* +0.78 V keeps every bit: 100000, 110000, ... 111111, then 100000
-* -0.78 V drops every bit: 100000, 010000, ... 000001, then 100000
+* +0.80 V keeps every bit: 100000, 110000, ... 111111, then 100000
+* -0.80 V drops every bit: 100000, 010000, ... 000001, then 100000
 Vcode5    code5_source    0  pwl(0 {vdd}  {trial2+step} {vdd}  {trial2+step+edge} 0  {back2} 0  {back2+edge} {vdd})
 Vcode4    code4_source    0  pwl(0 0  {trial1+1*step} 0  {trial1+1*step+edge} {vdd}  {back1} {vdd}  {back1+edge} 0
 +                                {trial2+1*step} 0  {trial2+1*step+edge} {vdd}  {trial2+2*step} {vdd}  {trial2+2*step+edge} 0)
@@ -84,9 +82,11 @@ Rcode1    code1_source    CODE1     50
 Rcode0    code0_source    CODE0     50
 Rshift    shift_source    SHIFT     50
 
-* Comparator clock at 40 MHz, enabled in the last clock of each step
-Vclk      clk_source      0  pulse(0 {vdd} 0 {edge} {edge} {tclk/2-edge} {tclk})
-Ven       en_source       0  pulse(0 {vdd} {trial1+step-tclk} {edge} {edge} {tclk-edge} {step})
+* Comparator clock at 40 MHz, rising with each trial code, and enabled
+* through the six trials, so that it evaluates in the low half of each
+Vclk      clk_source      0  pulse(0 {vdd} {track1} {edge} {edge} {tclk/2-edge} {tclk})
+Ven       en_source       0  pwl(0 0  {trial1} 0  {trial1+edge} {vdd}  {back1} {vdd}  {back1+edge} 0
++                                {trial2} 0  {trial2+edge} {vdd}  {back2} {vdd}  {back2+edge} 0)
 Rclk      clk_source      CLK       50
 Ren       en_source       EN        50
 
@@ -133,24 +133,26 @@ Ccmfb       CMFB      0     50f
 * Run and figures
 * ----------------------------------------------------------------------------
 
-* The X difference at the returned first trial code, against its value 600 ns
+* The X difference at the returned first trial code, against its value 150 ns
 * earlier, is the charge lost, scaled to the input by the step of X that the
 * return from the last trial code makes (31 units each way on both sides).
+* Each value of X is taken 12 ns after its code edge, before CLK falls, so
+* that the comparator is in reset at every reading.
 .control
 save v(xp) v(xn) v(vrefp) v(vrefn) v(vtop)
 let trial1 = 60n
-let back1  = 660n
-let trial2 = 860n
-let back2  = 1460n
-let settle = 30n
-let tstop  = 1500n
-let t_first1 = trial1 + settle
-let t_last1  = back1 - 2n
-let t_again1 = back1 + settle
-let t_first2 = trial2 + settle
-let t_last2  = back2 - 2n
-let t_again2 = back2 + settle
-tran 20p 1500n 0 0.5n
+let back1  = 210n
+let trial2 = 460n
+let back2  = 610n
+let probe  = 12n
+let tstop  = 650n
+let t_first1 = trial1 + probe
+let t_last1  = back1 - 25n + probe
+let t_again1 = back1 + probe
+let t_first2 = trial2 + probe
+let t_last2  = back2 - 25n + probe
+let t_again2 = back2 + probe
+tran 20p 650n 0 0.5n
 let xd = v(xp) - v(xn)
 let refspan = v(vrefp) - v(vrefn)
 meas tran first1 find xd at=$&t_first1

@@ -25,6 +25,7 @@ module donestep_seq (
     // Step plan
     // ------------------------------------------------------------------------
     localparam logic [4:0] SAMPLE_FIRST   = 5'd0;
+    localparam logic [4:0] SAMPLE_LAST    = 5'd1;
     localparam logic [4:0] COARSE_FIRST   = 5'd2;
     localparam logic [4:0] COARSE_LAST    = 5'd7;
     localparam logic [4:0] AMPLIFY_FIRST  = 5'd8;
@@ -35,6 +36,24 @@ module donestep_seq (
     localparam logic [4:0] FINE_LAST      = 5'd19;
     localparam logic [5:0] MSB_TRIAL      = 6'b100000;
     localparam int         CODE_OFFSET    = 24;
+
+    // The slow searches take one clock, as the fast ones do, so that the
+    // floating top plates leak for 150 ns rather than 600 ns. SAMPLE takes up
+    // the rest of the 80 clocks.
+    localparam logic [4:0] SLOW_SAMPLE_TICK   = 5'd21;
+    localparam logic [4:0] SLOW_TRANSFER_TICK = 5'd3;
+    localparam logic [4:0] SLOW_SEARCH_TICK   = 5'd0;
+
+    // last clock of a step
+    function automatic logic [4:0] last_tick(input logic [4:0] at_step, input logic at_fast);
+        if (at_fast)
+            return 5'd0;
+        if (at_step <= SAMPLE_LAST)
+            return SLOW_SAMPLE_TICK;
+        if ((at_step >= AMPLIFY_FIRST) && (at_step <= RESAMPLE_LAST))
+            return SLOW_TRANSFER_TICK;
+        return SLOW_SEARCH_TICK;
+    endfunction
 
     // ------------------------------------------------------------------------
     // Reset and FAST synchronisers
@@ -64,24 +83,24 @@ module donestep_seq (
     // ------------------------------------------------------------------------
     logic       running;
     logic [4:0] step;
-    logic [1:0] tick;
+    logic [4:0] tick;
     logic       step_done;
     logic [4:0] step_next;
-    logic [1:0] tick_next;
+    logic [4:0] tick_next;
     logic       fast_next;
 
-    assign step_done = fast_q || (tick == 2'd3);
+    assign step_done = (tick == last_tick(step, fast_q));
 
     always_comb begin
         step_next = step;
-        tick_next = tick + 2'd1;
+        tick_next = tick + 5'd1;
         fast_next = fast_q;
         if (!running) begin
             step_next = SAMPLE_FIRST;
-            tick_next = 2'd0;
+            tick_next = 5'd0;
             fast_next = fast_sync;
         end else if (step_done) begin
-            tick_next = 2'd0;
+            tick_next = 5'd0;
             if (step == FINE_LAST) begin
                 step_next = SAMPLE_FIRST;
                 fast_next = fast_sync;
@@ -138,14 +157,14 @@ module donestep_seq (
     logic last_tick_next;
     logic conversion_done;
 
-    assign last_tick_next  = fast_next || (tick_next == 2'd3);
+    assign last_tick_next  = (tick_next == last_tick(step_next, fast_next));
     assign conversion_done = running && step_done && (step == FINE_LAST);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             running     <= 1'b0;
             step        <= SAMPLE_FIRST;
-            tick        <= 2'd0;
+            tick        <= 5'd0;
             fast_q      <= 1'b0;
             code        <= MSB_TRIAL;
             coarse_code <= 6'd0;
@@ -164,7 +183,7 @@ module donestep_seq (
             fast_q   <= fast_next;
             code     <= code_next;
 
-            track    <= (step_next <= SAMPLE_FIRST + 5'd1);
+            track    <= (step_next <= SAMPLE_LAST);
             amplify  <= (step_next >= AMPLIFY_FIRST) && (step_next <= AMPLIFY_LAST);
             shift    <= (step_next >= AMPLIFY_FIRST) && (step_next <= AMPLIFY_LAST);
             hold     <= (step_next >= AMPLIFY_LAST) && (step_next <= RESAMPLE_LAST);

@@ -13,14 +13,17 @@ UNITS = [(5, 32), (4, 16), (3, 8), (2, 4), (1, 2), (0, 1), (6, 1)]
 
 # Gate sizes per tier: bit 5, bit 4, and the rest with the spare.
 # When the MSB drops, its n plate rises while bit 4's falls, with XN below
-# VTOP. The MSB's chain after a falling code (NAND rise, down_n fall, NOR
-# rise, up_n fall) is sized so that its rise takes hold about 50 ps before
-# bit 4's fall at ff_cold; taken the other way, the floating MSB plate
-# followed XN down to -0.22 V. Its NAND pull-down grows with the NAND's
-# load, so that both MSB takes at the start of a search keep their timing.
+# VTOP, on the clock edge that resets the comparator. The reset pulls about
+# 25 fC off XN within 0.15 ns, while the MSB n plate floats between its
+# NMOS release and its PMOS take, and on that scale the drivers hold no
+# plate. The NOR pull-up and the up_n pull-down of the MSB are therefore
+# wide, so that its n plate floats about 70 ps and its rise takes hold
+# about 50 ps before bit 4's fall at ff_cold. Its NOR pull-down and NAND
+# pull-down grow with their loads, so that the releases and both MSB takes
+# at the start of a search keep their timing.
 TIERS = {
-    'large':  dict(nand_p='1u',    nand_n='0.6u',  nor_n='0.3u',  nor_p='1u',
-                   down_n='0.6u',  down_p='0.3u',  up_p='0.6u',   up_n='0.8u'),
+    'large':  dict(nand_p='1u',    nand_n='0.6u',  nor_n='0.5u',  nor_p='3u',
+                   down_n='0.6u',  down_p='0.3u',  up_p='0.6u',   up_n='2.4u'),
     'medium': dict(nand_p='0.3u',  nand_n='0.3u',  nor_n='0.2u',  nor_p='0.45u',
                    down_n='0.2u',  down_p='0.3u',  up_p='0.3u',   up_n='0.3u'),
     'small':  dict(nand_p='0.15u', nand_n='0.3u',  nor_n='0.15u', nor_p='0.3u',

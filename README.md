@@ -28,78 +28,95 @@ VINP, VINN --> sampling_switch --BPP/BPN[6:0]--> cdac (2 x 64 Cu) <--AOP/AON--+
                               CLK, RST_N, FAST --> donestep_seq --> DOUT[9:0], VALID
 ```
 
-The analog top spice/donestep_core.spice wires the four leaf blocks. The sequencer
-rtl/donestep_seq.sv is the only logic.
+The analog top spice/donestep_core.spice wires the leaf blocks. The residue
+amplifier is three leaf cells under the parent spice/residue_amp.spice: the core,
+the network of C_F and switches, and the phase logic. The core and the network are
+drawn by layout/draw_residue_amp.py, and every bench simulates their extraction.
+The sequencer rtl/donestep_seq.sv is the only logic.
 
 Table 1 lists the files of each block.
 
 | Block | Netlist | Benches |
 |---|---|---|
-| Bootstrapped sampling switch, VTOP divider | spice/sampling_switch.spice | switch_soa, dac_step |
-| Binary DAC, drivers, resample gates | spice/cdac.spice (written by tools/cdac_netlist.py) | dac_step, residue |
+| Bootstrapped sampling switch, VTOP divider | spice/sampling_switch.spice | switch_soa, dac_step, x_hold |
+| Binary DAC, drivers, resample gates | spice/cdac.spice (written by tools/cdac_netlist.py) | dac_step, dac_weights, residue, x_hold |
 | StrongARM comparator with SR latch | spice/comparator.spice | comp_noise, comp_offset, comp_speed |
-| Gain-boosted folded-cascode residue amplifier, SC CMFB | spice/residue_amp.spice | amp_loop, residue |
+| Residue amplifier core: gain-boosted folded cascode and bias (drawn) | spice/residue_amp_core.spice | amp_loop, amp_swing, residue |
+| C_F, join, reset and CMFB switches and capacitors (drawn) | spice/residue_amp_network.spice | amp_loop, residue, x_hold |
+| Phase logic of the amplifier switches | spice/residue_amp_phases.spice | amp_loop, residue |
 | Sequencer | rtl/donestep_seq.sv | logic_bench, logic_reset, flow |
 | Whole converter | spice/donestep_core.spice, benches/converter_rig.inc | adc_fast, adc_slow, adc_fast4, adc_sine, startup |
 
-## 2 Results
+## 2 Timing
 
-All figures below come from one `signoff run signoff/donestep_adc.toml` of this
-tree, on the schematic netlists (sampling_switch, cdac, comparator and residue_amp
-as hand-written SPICE with estimated wire loads; no block is drawn or extracted
-yet). Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C)
-and ss_cold (1.08 V, -40 C), with the kit's worst and best passives at the slow and
-fast corners. Table 2 gives, for each row, its worst value over the corners it is
-judged at and the corner that gave it.
+A conversion is 20 steps in the order SAMPLE (2), COARSE (6), AMPLIFY (4),
+RESAMPLE (2) and FINE (6). In the fast setting every step is one 25 ns clock. In
+the slow setting the amplifier runs at a quarter of its bias, so AMPLIFY and
+RESAMPLE steps take four clocks, while the search steps keep one clock because the
+comparator and the DAC drivers are not scaled by the pin. SAMPLE takes the rest of
+the 80 clocks. The step lengths are given in table 2.
 
-| Row | Limit | Worst | At | Run |
+| Phase | Fast | Slow |
+|---|---|---|
+| SAMPLE | 2 x 25 ns | 2 x 550 ns |
+| COARSE | 6 x 25 ns | 6 x 25 ns |
+| AMPLIFY | 4 x 25 ns | 4 x 100 ns |
+| RESAMPLE | 2 x 25 ns | 2 x 100 ns |
+| FINE | 6 x 25 ns | 6 x 25 ns |
+
+The short slow search holds the floating top plates for 150 ns, which keeps the
+charge that leaks off them at ff_hot within 0.25 LSB.
+
+## 3 Results
+
+The figures in table 3 come from `signoff sim` runs of single benches made while
+the design was completed, at the corners named. The amplifier core and network are
+extracted from the drawn layout in every figure marked extracted; the other blocks
+are schematics with estimated wire loads. A whole `signoff run` of this tree has
+not been recorded here yet, so some rows carry figures from a run before the last
+change to a block, as the table says.
+
+| Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| Code error, six DC inputs, fast, end-point corrected | at most 2 LSB | 0.81 LSB | tt | adc_fast |
-| Code error, three DC inputs, slow, end-point corrected | at most 2 LSB | 0.44 LSB | ff_cold | adc_slow |
-| Code error of an 875 kHz sine at 2 MS/s after a sine fit | at most 2 LSB | 0.47 LSB | tt only | adc_sine |
-| Power, fast setting | at most 3 mW | 0.97 mW | tt only | adc_fast |
-| Power, slow setting | at most 0.8 mW | 0.30 mW | tt only | adc_slow |
-| Residue gain, fast | 15.52 to 16.48 | 15.84 | ss_hot | residue |
-| Residue gain, slow | 15.52 to 16.48 | 15.95 | ss_hot | residue |
-| Residue gain at 25.5 mV residues, both settings (project row) | 15.52 to 16.48 | 15.82 | ss_hot, fast | residue |
-| Residue settling to 1%, fast | at most 125 ns | 54.5 ns | ss_hot | residue |
-| Amplifier phase margin, fast | at least 60 deg | 74.6 deg | ff_cold | amp_loop |
-| Amplifier phase margin, slow | at least 60 deg | 77.3 deg | ff_cold | amp_loop |
-| Common-mode loop phase margin, fast | at least 50 deg | 52.4 deg | ss_cold | amp_loop |
-| Common-mode loop phase margin, slow | at least 50 deg | 76.8 deg | ss_cold | amp_loop |
-| First good conversion after a supply ramp | at most 2 | 1 | every corner | startup |
-| Comparator noise, an estimate from .noise | at most 1.5 mV rms | 0.30 mV | ss_hot | comp_noise |
-| Comparator offset, 3 sigma of 30 samples | within 15 mV | 6.7 mV | tt | comp_offset |
-| Comparator offset, 3 sigma of 30 samples at each corner (project row) | within 15 mV | 7.5 mV | ff_cold | comp_offset |
-| Sampling switch, device voltages beyond the lv limits (project row) | at most 0 | 0 | every corner | switch_soa |
-| Sequencer bench failures | at most 0 | 0 | RTL | logic_bench |
-| Unknown outputs after reset | at most 0 | 0 | RTL | logic_reset |
-| Routed sequencer, setup slack at slow and fast, 5% derate | at least 0 ns | 3.29 ns | slow | flow |
-| Routed sequencer, hold slack at slow and fast, 5% derate | at least 0 ns | 0.10 ns | fast | flow |
-| Routed sequencer, route violations | at most 0 | 0 | | flow |
-| 4 MS/s code error (stretch, gates nothing) | at most 2 LSB | 1.73 LSB | ss_cold | adc_fast4 |
-| Model SNDR, with and without mismatch, and its 59 dB stretch | at least 56 dB | not built | | model |
-| Model against transistor codes, fast and slow | at most 1 LSB | not built | | adc_fast, adc_slow |
+| Residue gain, fast | 15.52 to 16.48 | 15.706 | ss_cold | residue, extracted |
+| Residue gain, slow | 15.52 to 16.48 | 15.847 | ff_hot | residue, extracted |
+| Residue gain at 25.5 mV (project row) | 15.52 to 16.48 | 15.726 | ss_hot fast | residue, extracted |
+| Residue settling to 1%, fast | at most 125 ns | 67.3 ns | ss_hot | residue, extracted |
+| Amplifier phase margin, fast | at least 60 deg | 90.2 deg | ff_hot | amp_loop, extracted |
+| Amplifier phase margin, slow | at least 60 deg | 88.6 deg | ff_hot | amp_loop, extracted |
+| Common-mode phase margin, fast | at least 50 deg | 58.4 deg | ss_cold | amp_loop, extracted |
+| Common-mode phase margin, slow | at least 50 deg | 78.1 deg | ss_cold | amp_loop, extracted |
+| Amplifier offset, 3 sigma of 12 samples (project row) | within 4 mV | -2.42 to 2.21 mV | tt | residue quick |
+| Charge lost off X, coarse search of +-0.80 V (project row) | at most 0.25 LSB | 0.185 LSB | ff_hot | x_hold |
+| Lowest X in that search (project row) | at least -0.15 V | -0.132 V | ff_cold | x_hold |
+| DAC bit-weight error, 8 samples (project row) | at most 0.5 LSB | 0.138 LSB | tt | dac_weights, before the MSB driver change |
+| Code error, slow | at most 2 LSB | 0.58 LSB | ff_hot | adc_slow, before the last amplifier and DAC changes |
+| Power, slow | at most 0.8 mW | 0.267 mW | tt | adc_slow, before the last amplifier change |
+| Code error, fast | at most 2 LSB | 0.78 LSB | ss_cold | adc_fast, before the last amplifier, DAC and layout changes |
+| Comparator noise, a .noise estimate | at most 1.5 mV | 0.32 mV | ff_hot | comp_noise |
+| Comparator offset, 3 sigma of 30 samples | within 15 mV | 7.23 mV | ff_hot | comp_offset |
+| Device voltages beyond the lv limits (project row) | 0 | 0 | every corner | switch_soa |
+| Sequencer bench failures | 0 | 0 | RTL | logic_bench |
+| Routed sequencer setup and hold slack | at least 0 ns | 3.46 and 0.10 ns | slow, fast | flow |
 
-The power rows count the supply, both references and the bias input. The sequencer
-runs in Icarus during these transients, so its own power is not in them yet.
+The drawn amplifier core is 170.98 by 223.72 um and the network 107.40 by 93.78 um,
+with zero DRC errors and an LVS match (`signoff run signoff/residue_amp.toml
+--only drc,lvs,pex`). The DAC's schematic carries 0.41 fF of plate-to-plate fringe
+per unit, the figure that the drawn 5 um unit extracts beyond the device, so that
+the ratio of the DAC to the drawn C_F is kept. adc_fast prints the uncorrected gain
+error, 0.06% at tt, which is the quantisation of the end codes.
 
-Beside the rows, adc_fast prints an uncorrected offset of +0.06 LSB at every corner,
-which shows the SHIFT convention and the -24 of the code, and an over-range input of
-+0.84 V gives code 1023. The amplifier's detached hold state, which lasts under
-1 ns, has 53 to 73 degrees of margin (amp_loop pm_detached_deg). The whole-converter
-decks start from ngspice's transient fallback for the operating point, which signoff
-notes; every conversion in them follows a reset.
+## 4 Commands
 
-## 3 Commands
-
+`make layout` draws the amplifier's core and network into build/layout; the GDS is
+never committed. `make crossings` runs the block benches at the crossing corners.
 `make demo` runs one conversion bench, adc_fast, at the typical corner and prints its
-figures. `make test` is what CI runs: it builds the sequencer for the co-simulated
+figures. `make test` is what CI runs: it draws the layout, builds the sequencer for the co-simulated
 benches, runs the measurement tests with pytest, runs `signoff run` on every
 configuration in signoff/, and prints signoff/pending. `.ci/run` installs what the
 project needs and calls `make test`.
 
-## 4 Tools
+## 5 Tools
 
 The project needs the following tools on the machine.
 
@@ -112,34 +129,18 @@ The project needs the following tools on the machine.
 | IHP SG13G2 PDK under PDK_ROOT | device models |
 | Python 3 with NumPy and pytest | measurement code and its tests |
 
-## 5 CPU time
+## 6 CPU time
 
-Each ngspice run is single-threaded, and signoff ran at most eight at once on the
-eight cores of the machine, so the elapsed time of a run stands for its CPU time.
-Table 3 gives these times from the same run as table 2. The plan's budget is one
-CPU minute per microsecond of whole-converter transient at 40 MHz.
+Each ngspice run is single-threaded, and signoff runs at most eight at once on the
+eight cores. The per-bench CPU at five corners with the extracted amplifier is not
+recorded yet. Single runs made while designing took about 5.5 minutes for adc_slow
+with two at once, 3 minutes for startup, 2 minutes for residue, 1 minute for
+amp_loop (both settings), 30 seconds for x_hold, 12 seconds for dac_weights and a
+residue offset sample, and 3 minutes for the flow.
 
-| Bench | Runs | Seconds a run | Transient | Minutes per us |
-|---|---|---|---|---|
-| adc_fast | 4 | 162 to 193 | 4.15 us | 0.65 to 0.78 |
-| adc_slow | 4 | 153 to 182 | 6.65 us | 0.38 to 0.46 |
-| adc_fast4 (80 MHz) | 4 | 161 to 194 | 2.10 us | 1.28 to 1.54 |
-| adc_sine | 1 | 363 | 8.65 us | 0.70 |
-| startup | 4 | 91 to 112 | 3.20 us | 0.47 to 0.58 |
-| residue | 8 | 67 to 172 | | |
-| amp_loop | 8 | 14 to 22 | | |
-| comp_noise | 4 | 1 to 4 | | |
-| comp_offset | 120 | 9.5 on average | | |
-| switch_soa | 4 | 25 to 29 | | |
-| flow | 1 | 159 | | |
-| logic_bench, logic_reset | 1 each | under 1 | | |
+## 7 Open items
 
-The whole run took about 90 CPU minutes and 12 minutes of elapsed time. Only the
-80 MHz stretch bench exceeds the budget, because it has twice the clock edges per
-microsecond.
-
-## 6 Open items
-
-Everything that is not met or not built yet is listed in signoff/pending, which CI
-prints after every run. The real-number model and its rows, the drawn residue
-amplifier and three of the four planted faults are not built yet.
+Everything that is not met, not built or not run yet is listed in signoff/pending,
+which CI prints after every run. The real-number model and its rows, the planted
+fault that moves a model figure, and the crossing runs are open, with three plan
+budgets (gain across the swing, the X ceiling and the edge gaps).

@@ -74,6 +74,26 @@ typical corner, unless the entry names another corner or an extracted layout.
    at ss_cold. Fix: a divider of eight rppd bars that draws 5 uA, which moves the
    span by 0.06%.
 
+3.7 Stacked switches left 0.82 LSB off X at ff_hot
+   Both switches on X were made stacks of two 4 um devices, which cut the charge
+   lost over the old 600 ns slow search from 1.44 to 0.82 LSB (x_hold, ff_hot). Cause
+   of the shortfall: the middle node of a stack rises only about 37 mV above X, so
+   at equal on-resistance a stack leaks about as much as one device. Fix: the slow
+   setting's search runs at one clock a step, which gave 0.185 LSB at +-0.80 V.
+
+3.8 X at -0.219 V after a bit drop
+   Cause: at the change from 100000 to 010000 the n-side driver of bit 4 took hold
+   before the MSB's, so the floating MSB plate followed X down (x_hold, ff_cold). A
+   slow take in every bit fixed the dip but let the MSB plate float at the start of
+   a search (dac_step x_max_v 1.01 V at ss_hot), and was dropped. Fix: a faster MSB
+   chain after a falling code, which gave -0.117 V.
+
+3.9 X at -0.158 V when the search is timed by the sequencer
+   With code edges on the clock edge, as the sequencer drives them, the comparator's
+   reset pulls about 25 fC off X inside the MSB plate's 130 ps float window (x_hold
+   at +-0.80 V, ff_cold). Fix: a wider MSB gate chain that shortens the window to
+   about 70 ps, which gave -0.132 V with dac_step x_max_v unchanged.
+
 4 Residue amplifier
 ===================
 
@@ -139,6 +159,13 @@ typical corner, unless the entry names another corner or an extracted layout.
    SUMP outside the MIM devices, in parallel with the 152 fF of C_F. Fix: see the
    layout notes below.
 
+4.12 Gain of 15.49 at ss_hot with all three fast legs raised (residue, extracted)
+   Raising the load current with the tail and sinks took the loads' headroom, because
+   the cascode's density rose above that of its gate reference, and the DC gain fell
+   from 68.9 to 61.4 dB. Fix: the tail leg 1.75 and the sink leg 1.375 times, the
+   load current kept, which gave 15.73 at ss_hot and 15.71 at ss_cold in the fast
+   setting.
+
 5 Benches
 =========
 
@@ -168,7 +195,15 @@ typical corner, unless the entry names another corner or an extracted layout.
    under the minimum area, and a TopVia1 pad 1.53 um from the dummy ring's
    TopMetal1. Fix: larger pads, and the via moved 0.2 um.
 
-6.4 Ideal wire loads in the drawn cells' schematics
+6.4 Summing nodes coupled to the outputs
+   The first network put 24 and 13.5 fF from each summing node to its output in
+   parallel with C_F (residue gain 14.16 at tt, extracted). Cause: SUM and AO tracks
+   and spines side by side, and Metal5 bridges between C_F units. Fix: VSS shield
+   tracks, mirrored rows, C_F units joined only by their own rises and drops, and a
+   dpndnpd column pattern, which left 2.34 and 2.36 fF. Of that, 1.62 fF is the kit
+   cell's own fringe, which the DAC's schematic now carries too.
+
+6.5 Ideal wire loads in the drawn cells' schematics
    LVS refused both schematics. Cause: the estimated wire loads are ideal
    capacitors, which a drawn cell must not keep. Fix: the estimates were removed
    from the two drawn cells, whose extraction now carries the wiring.

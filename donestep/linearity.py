@@ -7,20 +7,25 @@ import numpy as np
 from .codes import LSB_V, ideal_code
 
 
+def _checked(vins, codes, least):
+    vins = np.asarray(vins, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if vins.shape != codes.shape or vins.ndim != 1:
+        raise ValueError("inputs and codes must be equal-length lists")
+    if len(vins) < least:
+        raise ValueError(f"at least {least} inputs are needed")
+    if not (np.all(np.isfinite(vins)) and np.all(np.isfinite(codes))):
+        raise ValueError("inputs and codes must be finite")
+    return vins, codes
+
+
 def endpoint_errors(vins, codes):
     """Error of each code, in LSB, against the line through the two end points.
 
     The end points are the lowest and the highest input; the line is fitted in
     codes against the ideal transfer, so gain and offset are both removed.
     """
-    vins = np.asarray(vins, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if vins.shape != codes.shape or vins.ndim != 1:
-        raise ValueError("inputs and codes must be equal-length lists")
-    if len(vins) < 3:
-        raise ValueError("at least three inputs are needed")
-    if not (np.all(np.isfinite(vins)) and np.all(np.isfinite(codes))):
-        raise ValueError("inputs and codes must be finite")
+    vins, codes = _checked(vins, codes, 3)
     low, high = int(np.argmin(vins)), int(np.argmax(vins))
     ideal = ideal_code(vins)
     if ideal[high] - ideal[low] <= 0:
@@ -47,14 +52,7 @@ def offset(vins, codes):
 
 def gain_error_pct(vins, codes):
     """End-point slope of code against input, uncorrected, in percent of 1/LSB_V."""
-    vins = np.asarray(vins, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if vins.shape != codes.shape or vins.ndim != 1:
-        raise ValueError("inputs and codes must be equal-length lists")
-    if len(vins) < 2:
-        raise ValueError("at least two inputs are needed")
-    if not (np.all(np.isfinite(vins)) and np.all(np.isfinite(codes))):
-        raise ValueError("inputs and codes must be finite")
+    vins, codes = _checked(vins, codes, 2)
     low, high = int(np.argmin(vins)), int(np.argmax(vins))
     if vins[high] - vins[low] <= 0:
         raise ValueError("end points coincide")

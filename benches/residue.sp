@@ -110,6 +110,8 @@ Vtres    ptres    0        {tres*1e9}
 Vtfine   ptfine   0        {tfine*1e9}
 Vquick   pquick   0        {quick}
 
+* reset drops the save list, and a run that keeps every node of the
+* extraction needs gigabytes, so the list is given again after each reset.
 .control
 save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick)
 op
@@ -127,6 +129,7 @@ set tend = "$&tend"
 if quick > 0.5
   alterparam r = 0
   reset
+  save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick)
   tran 20p $tres 0 0.2n
   linearize
   let vid = v(xamp.sump) - v(xamp.sumn)
@@ -153,6 +156,7 @@ foreach k 1 2 3 4
     alterparam r = -0.0255
   end
   reset
+  save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick)
   tran 20p $tend 0 0.2n
   linearize
   let vd = v(aop) - v(aon)

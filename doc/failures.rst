@@ -175,6 +175,14 @@ typical corner, unless the entry names another corner or an extracted layout.
    0.5 ns print step with a 1 ns maximum, trapezoidal integration and reltol 1e-3,
    which gave the same codes as reltol 1e-4.
 
+5.2 Slow residue run killed by the kernel
+   In a whole signoff run the residue bench at tt in the slow setting ended with
+   ngspice exit code -9 and gave no gain. Cause: reset drops the control block's
+   save list, so each of the four transients kept every node of the extracted
+   amplifier (1.56 GB for one slow transient, measured with /usr/bin/time), and the
+   kernel's out-of-memory killer ended the run at 5.4 GB while seven others ran.
+   Fix: the save list is given again after each reset (76 MB for the same run).
+
 6 Layout
 ========
 

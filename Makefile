@@ -8,7 +8,7 @@ RTL      := rtl/donestep_seq.sv
 COSIM    := benches/donestep_seq_cosim.sv
 VVP      := build/rtl/donestep_seq.vvp
 
-.PHONY: all rtl layout test pytest signoff pending demo crossings clean
+.PHONY: all rtl layout test pytest signoff pending demo crossings records clean
 
 all: rtl layout
 
@@ -63,6 +63,15 @@ crossings: rtl
 	    --corner $(CROSS_CORNERS) -j 4 --out build/crossings/run \
 	    > build/crossings/crossings.log 2>&1 || status=$$?; \
 	    cat build/crossings/crossings.log; exit $$status
+
+# ----------------------------------------------------------------------------
+# Model records at the typical corner: DNL, INL and SNDR against frequency
+# ----------------------------------------------------------------------------
+records: rtl layout
+	@mkdir -p build/records
+	@status=0; signoff sim records/records.toml model_records --corner tt \
+	    --out build/records/run > build/records/records.log 2>&1 || status=$$?; \
+	    cat build/records/records.log; exit $$status
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ SUPPLIES = ("vdd", "vrefp", "vrefn")
 BIAS_A = 10e-6
 
 
-def main():
+def arguments(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["dc", "sine", "startup"])
     parser.add_argument("--data", default="adc.dat")
@@ -25,12 +25,16 @@ def main():
     parser.add_argument("--overrange", action="store_true", help="one more conversion, over range")
     parser.add_argument("--cycles", type=int, default=7)
     parser.add_argument("--power", action="store_true")
-    args = parser.parse_args()
-
+    args = parser.parse_args(argv)
     if args.vdd is None:
         if "SIGNOFF_VDD" not in os.environ:
             raise SystemExit("adc_post: no supply given and SIGNOFF_VDD is not set")
         args.vdd = float(os.environ["SIGNOFF_VDD"])
+    return args
+
+
+def report(args):
+    """Prints the figures of one run and returns the judged conversions."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     table = waveforms.read_table(os.path.join(folder, args.data))
     found = codes.conversions(table, args.vdd)
@@ -65,6 +69,11 @@ def main():
         bias = waveforms.column(table, "ibias")
         total += power.average_power(time, bias, bias * 0 + BIAS_A, start, stop)
         print(f"power_mw = {total * 1e3:.4f}")
+    return judged
+
+
+def main():
+    report(arguments())
 
 
 if __name__ == "__main__":

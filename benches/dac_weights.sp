@@ -107,7 +107,7 @@ Ccmfb          CMFB        0       50f
 * (64 units on p, 63 on n, whose spare never moves), and a bit's weight is
 * the mean of its two sides. One unit is 16 LSB of the 10-bit code.
 .control
-save v(xp) v(xn)
+save v(xp) v(xn) v(vrefp) v(vrefn)
 tran 20p 950n 0 0.5n
 let first = 100n
 let pitch = 120n
@@ -158,6 +158,12 @@ echo "weight_b5 = $&weight_b5"
 echo "weight_spare = $&weight_spare"
 echo "unit_step_mv = $&unit_step_mv"
 echo "weight_error_lsb = $&weight_error_lsb"
+
+* reference levels under the IP's DC load, for the model
+meas tran vrefp_v find v(vrefp) at=95n
+meas tran vrefn_v find v(vrefn) at=95n
+echo "vrefp_v = $&vrefp_v"
+echo "vrefn_v = $&vrefn_v"
 .endc
 
 .end

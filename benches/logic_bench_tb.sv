@@ -1,5 +1,5 @@
 // ============================================================================
-// logic_bench_tb.sv   Self-checking sequencer bench around an ideal converter
+// logic_bench_tb.sv   Self-checking sequencer bench around the model
 // ============================================================================
 
 `timescale 1ns/1ps
@@ -7,12 +7,11 @@
 module logic_bench_tb;
 
     localparam real LSB_MV = 1.5625;
-    localparam real COARSE_MV = 25.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       fast = 1'b1;
-    logic       cmp = 1'b0;
+    logic       cmp;
     logic       track, resample, amplify, hold, en, shift, fast_q, valid;
     logic [5:0] code;
     logic [9:0] dout;
@@ -24,31 +23,24 @@ module logic_bench_tb;
     integer failures = 0;
 
     // ------------------------------------------------------------------------
-    // Ideal charge model: sample, residue of 16 with the half-LSB shift, resample
+    // Real-number model with its ideal parameters
     // ------------------------------------------------------------------------
     real vin_mv = 0.0;
-    real held_mv = 0.0;
-    real residue_mv = 0.0;
-    real compared_mv = 0.0;
-    real dac_mv;
+    real vin_v;
 
-    always @(negedge track) begin
-        held_mv = vin_mv;
-        compared_mv = vin_mv;
-    end
+    assign vin_v = vin_mv / 1000.0;
 
-    // SHIFT adds half a coarse LSB to the DAC for the whole of AMPLIFY
-    always @(negedge amplify)
-        residue_mv = 16.0 * (held_mv - ((int'(code) - 32) * COARSE_MV + COARSE_MV / 2));
-
-    always @(negedge resample) compared_mv = residue_mv;
-
-    // the comparator decides in the low phase of an enabled clock
-    always @(negedge clk)
-        if (en) begin
-            dac_mv = (int'(code) - 32) * COARSE_MV;
-            cmp <= compared_mv > dac_mv;
-        end
+    donestep_model core (
+        .clk      (clk),
+        .track    (track),
+        .resample (resample),
+        .amplify  (amplify),
+        .en       (en),
+        .shift    (shift),
+        .code     (code),
+        .vin      (vin_v),
+        .cmp      (cmp)
+    );
 
     // ------------------------------------------------------------------------
     // Phase rules

@@ -22,7 +22,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "logic"))
     os.makedirs(folder, exist_ok=True)
     image = os.path.join(folder, f"{top}.vvp")
-    sources = [os.path.join(ROOT, "rtl", "donestep_seq.sv"), os.path.join(ROOT, "benches", f"{top}.sv")]
+    sources = [os.path.join(ROOT, "rtl", "donestep_seq.sv"), os.path.join(ROOT, "model", "donestep_model.sv"),
+               os.path.join(ROOT, "benches", f"{top}.sv")]
     subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", image, *sources], check=True)
     run = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, check=True)
     sys.stdout.write(run.stdout)

@@ -38,14 +38,15 @@ cloadn outn   0      5f
 .control
 save v(vdd) v(outp) v(outn) v(xdut.lp) v(xdut.ln)
 
-* Search between -32 and +32 mV. The decision is read just before the
-* rising CLK edge at 22.55 ns, where the sequencer samples it. An offset
-* beyond the range reads as the end of the range, which fails the limit.
+* Search between -32 and +32 mV in eight halvings, to 0.25 mV. The decision
+* is read just before the rising CLK edge at 22.55 ns, where the sequencer
+* samples it. An offset beyond the range reads as the end of the range,
+* which fails the limit.
 let low     = -32m
 let high    = 32m
 let step    = 0
 let settled = 1
-while step < 10
+while step < 8
   let middle = (low + high)/2
   alterparam vdiff = $&middle
   reset

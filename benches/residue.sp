@@ -104,33 +104,39 @@ Xkn2     VDD      XN       VDD      VDD      sg13_lv_pmos w=8u l=0.13u
 * The input-referred offset is the differential voltage that the closed
 * loop holds across the amplifier inputs at the end of AMPLIFY, which is
 * the offset within Vout/A (under 0.02 mV at these residues).
+* The largest time step is 1/125 of a step, 0.8 ns in the slow setting,
+* which gave the same gain and settling as 0.2 ns at ss_hot in 41% of the
+* time.
 * phase times in ns and the mode, read once from the operating point
 Vtamp    ptamp    0        {tamp*1e9}
 Vtres    ptres    0        {tres*1e9}
 Vtfine   ptfine   0        {tfine*1e9}
 Vquick   pquick   0        {quick}
+Vtmax    ptmax    0        {step/125*1e9}
 
 * reset drops the save list, and a run that keeps every node of the
 * extraction needs gigabytes, so the list is given again after each reset.
 .control
-save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick)
+save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick) v(ptmax)
 op
 let ta = v(ptamp)*1e-9
 let tr = v(ptres)*1e-9
 let tf = v(ptfine)*1e-9
 let tend = tf + 0.5e-9
 let quick = v(pquick)
+let tm = v(ptmax)*1e-9
 set tamp = "$&ta"
 set tres = "$&tr"
 set tfine = "$&tf"
 set tend = "$&tend"
+set tmax = "$&tm"
 
 * offset only
 if quick > 0.5
   alterparam r = 0
   reset
-  save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick)
-  tran 20p $tres 0 0.2n
+  save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick) v(ptmax)
+  tran 20p $tres 0 $tmax
   linearize
   let vid = v(xamp.sump) - v(xamp.sumn)
   let kres = length(time) - 1
@@ -156,8 +162,8 @@ foreach k 1 2 3 4
     alterparam r = -0.0255
   end
   reset
-  save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick)
-  tran 20p $tend 0 0.2n
+  save v(aop) v(aon) v(xamp.sump) v(xamp.sumn) i(vdda) v(vdda) v(ptamp) v(ptres) v(ptfine) v(pquick) v(ptmax)
+  tran 20p $tend 0 $tmax
   linearize
   let vd = v(aop) - v(aon)
   let vid = v(xamp.sump) - v(xamp.sumn)

@@ -183,6 +183,15 @@ typical corner, unless the entry names another corner or an extracted layout.
    kernel's out-of-memory killer ended the run at 5.4 GB while seven others ran.
    Fix: the save list is given again after each reset (76 MB for the same run).
 
+5.3 Amplifier characterisation stopped at ff_hot in the slow setting
+   The model's short AMPLIFY and RESAMPLE deck ended with a time step too small on
+   VREFP as TRACK fell in its fourth cycle (adc_slow at ff_hot, gear at reltol 1e-4,
+   2 ns largest step). Cause: gear's step control at that edge of the bootstrapped
+   switch. Fix: trapezoidal integration at reltol 1e-3, as in the converter decks,
+   which ran the same case in 28 s with outputs within 0.3 mV of a gear run at a
+   1 ns step. The input of each cycle is read 1 ns before TRACK falls, because the
+   sampling kick moved the value read at the edge by up to 45 uV.
+
 6 Layout
 ========
 

@@ -9,7 +9,9 @@ amp_char: residue transfer, time constant and slew of the residue amplifier
 .include spice/residue_amp_phases.spice
 .include spice/residue_amp_network.spice
 .include spice/residue_amp.spice
-.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
+* Trapezoidal integration at reltol 1e-3, as in the converter decks. Gear at
+* 1e-4 stopped with a time step too small at ff_hot in the slow setting.
+.options num_threads=1 method=trap reltol=1e-3 rshunt=1e12
 
 * --------------------------------------------------------------------------
 * Parameters
@@ -94,7 +96,8 @@ Xkn2     VDD      XN       VDD      VDD      sg13_lv_pmos w=8u l=0.13u
 * --------------------------------------------------------------------------
 * Run and figures
 * --------------------------------------------------------------------------
-* The output of each cycle is read 0.5 ns before RESAMPLE falls, which is
+* The input of each cycle is read 1 ns before TRACK falls, clear of the
+* sampling kick, and its output 0.5 ns before RESAMPLE falls, which is
 * what the DAC holds for the fine search. The time constant comes from the
 * last exits of the 10% and 1% bands about the value at the end of AMPLIFY
 * in the two small cycles, the slew rate from the 20% and 60% points of
@@ -139,7 +142,7 @@ let slews = vector(4)
 let cycle = 0
 while cycle < 4
   let start = cycle*tc
-  let ktrack = floor((start + 30n)/20p)
+  let ktrack = floor((start + 29n)/20p)
   let kamp = floor((start + ta)/20p)
   let kres = floor((start + tr)/20p)
   let kend = floor((start + tc - 0.5n)/20p)

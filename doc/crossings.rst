@@ -53,7 +53,73 @@ every one of them and writes build/crossings/crossings.log.
 2 Results
 =========
 
-No crossing run has been made on the present netlists. The design changed up to
-the last commit (amplifier bias, DAC drivers, slow sequence), and the run was not
-repeated after it, so no result is given here. The open item is listed in
-signoff/pending under crossings.
+The results below come from one `make crossings` run on commit 46d9f85 (amplifier
+core and network extracted, the other blocks schematic), which took 7.9 minutes on
+four cores and 31.3 CPU minutes. Every corner of the table ran every bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - At
+     - Range over the thirteen corners
+   * - amp_loop pm_deg, fast
+     - at least 60 deg
+     - 89.4 deg
+     - ss_hot_bcs
+     - 89.4 to 95.4 deg
+   * - amp_loop pm_deg, slow
+     - at least 60 deg
+     - 88.4 deg
+     - ss_hot_bcs
+     - 88.4 to 90.2 deg
+   * - amp_loop cm_pm_deg, fast
+     - at least 50 deg
+     - 54.6 deg
+     - ss_cold_bcs
+     - 54.6 to 89.4 deg
+   * - amp_loop cm_pm_deg, slow
+     - at least 50 deg
+     - 74.5 deg
+     - ss_cold_bcs
+     - 74.5 to 93.9 deg
+   * - comp_noise noise_mv, a .noise estimate
+     - at most 1.5 mV
+     - 0.327 mV
+     - ff_hot_high
+     - 0.222 to 0.327 mV
+   * - comp_speed t_decide_ns
+     - design target 10 ns
+     - 6.35 ns
+     - ss_hot_bcs
+     - 3.09 to 6.35 ns
+   * - x_hold droop_lsb
+     - at most 0.25 LSB
+     - 0.200 LSB
+     - ff_hot_high
+     - 0.024 to 0.200 LSB
+   * - x_hold x_min_v
+     - at least -0.15 V
+     - -0.184 V (missed)
+     - fs_cold_high
+     - -0.184 to -0.097 V
+   * - dac_step dac_settle_mv
+     - design target 2 mV
+     - 0.149 mV
+     - ff_hot_high
+     - 0.017 to 0.149 mV
+   * - switch_soa soa_violations
+     - 0
+     - 0
+     - every corner
+     - 0
+
+Two crossings miss the project's X range row. In the coarse search of a 0.80 V
+input X falls to -0.184 V at fs_cold_high and to -0.162 V at fs_hot_high, both
+at 1.32 V, where the limit is -0.15 V. The same runs give a droop of 0.024 and
+0.075 LSB, well inside the charge budget, so the leakage that the range row
+guards against stays small there. The miss has not been mended and is listed in
+signoff/pending as crossings:x_hold_range. Every other figure holds at every
+crossing.

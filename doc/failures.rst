@@ -192,6 +192,19 @@ typical corner, unless the entry names another corner or an extracted layout.
    1 ns step. The input of each cycle is read 1 ns before TRACK falls, because the
    sampling kick moved the value read at the edge by up to 45 uV.
 
+5.4 Model 15 LSB from the transistors at ss_cold
+   adc_fast at ss_cold gave model codes up to 15 LSB below the transistors', and the
+   model's SNDR there was 46.6 dB (first whole run with the model). Cause: the
+   amplifier characterisation reset C_F for only 40 ns between its conversions, so
+   after the -50 mV residue the outputs at zero and 25 mV residue were 0.34 V low at
+   ss_cold. Fix: each characterisation conversion ends with the 150 ns of FINE, in
+   which C_F is reset as in the converter. The same comparison then left 2 LSB at
+   -0.78 V, where D1 = 0: the bottom plates jump from their code levels to the
+   amplifier outputs at the start of RESAMPLE, and at ss_cold 13.7 mV of that jump
+   is still left at the end. A fifth conversion at D1 = 0 measures it, and the model
+   adds it in proportion to the distance of D1's DAC level from mid-scale, which
+   left 1 LSB at ss_cold (model rerun on that run's parameters).
+
 6 Layout
 ========
 

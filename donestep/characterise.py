@@ -7,6 +7,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 BOLTZMANN = 1.380649e-23
 
@@ -14,6 +16,9 @@ BOLTZMANN = 1.380649e-23
 CELLS = ("sampling_switch", "cdac", "comparator", "residue_amp_core",
          "residue_amp_network", "residue_amp_phases")
 DAC_SIDE_F = 2.45e-12
+
+# DAC level at D1 = 32 less that at D1 = 0, both with SHIFT
+KICK_LEVEL_V = 0.8
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -124,8 +129,13 @@ def amplifier(context, fast):
         raise CharacterisationError(f"amp_char: outputs {outputs} do not rise")
     if tau <= 0 or slew <= 0:
         raise CharacterisationError(f"amp_char: time constant {tau} ns, slew {slew} V/ns")
+
+    # RESAMPLE residue per volt of DAC level away from D1 = 32, from the D1 = 0 cycle
+    kick_in, kick_out = need(figures, ["kick_in", "kick_out"], "amp_char")
+    equivalent = kick_in + KICK_LEVEL_V
+    expected = float(np.interp(equivalent, inputs, outputs))
     return {"amp_in": inputs, "amp_out": outputs, "amp_time": amp_time, "amp_tau": tau,
-            "amp_slew": slew}
+            "amp_slew": slew, "amp_kick": (kick_out - expected) / -KICK_LEVEL_V}
 
 
 def sampling(context):

@@ -37,6 +37,7 @@ module donestep_model (
     real amp_time     = 100.0;
     real amp_tau      = 0.0;
     real amp_slew     = 0.0;
+    real amp_kick     = 0.0;
 
     integer seed      = 1;
 
@@ -89,6 +90,8 @@ module donestep_model (
             amp_tau = value;
         else if (name == "amp_slew")
             amp_slew = value;
+        else if (name == "amp_kick")
+            amp_kick = value;
         else if ($sscanf(name, "weight_b%d", index) == 1 && index >= 0 && index <= 5)
             weight[index] = value;
         else if ($sscanf(name, "amp_in_%d", index) == 1 && index >= 0 && index < TABLE_SIZE)
@@ -169,13 +172,16 @@ module donestep_model (
     end
 
     // The table holds the residue at D1 = 32, so another code enters as the
-    // input that leaves the same charge on the DAC at D1 = 32.
+    // input that leaves the same charge on the DAC at D1 = 32. What RESAMPLE
+    // leaves of the bottom plates' jump from their code levels grows with the
+    // distance of D1 from mid-scale.
     always @(negedge amplify) begin
         real equivalent, target, length_ns;
         equivalent = held - dac_level(coarse_code, 1'b1) + dac_level(6'd32, 1'b1);
         target = transfer(equivalent);
         length_ns = $realtime - amplify_start;
-        output_v = target * settled(target, length_ns) / settled(target, amp_time);
+        output_v = target * settled(target, length_ns) / settled(target, amp_time)
+                   + amp_kick * (dac_level(coarse_code, 1'b1) - dac_level(6'd32, 1'b1));
     end
 
     always @(negedge resample) fine = 1'b1;

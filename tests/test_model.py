@@ -77,3 +77,10 @@ def test_unreadable_codes_fail(tmp_path):
     path.write_text("0 511\n2 512\n")
     with pytest.raises(model.ModelError):
         model.read_codes(str(path), 2)
+
+
+@pytest.mark.parametrize("kick, step", [(0.0625, -2), (-0.0625, 2)])
+def test_resample_kick_moves_codes_away_from_mid_scale(tmp_path, kick, step):
+    # D1 = 0 sits 0.8 V below mid-scale, so 0.0625 V/V is 50 mV, two fine LSB
+    codes = model.run([-0.7801, 0.0133], tmp_path, {"amp_kick": kick})
+    assert codes == [ideal(-0.7801) + step, ideal(0.0133)]

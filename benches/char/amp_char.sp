@@ -16,19 +16,24 @@ amp_char: residue transfer, time constant and slew of the residue amplifier
 * --------------------------------------------------------------------------
 * Parameters
 * --------------------------------------------------------------------------
-* Four conversions in one transient, each sampled, held at D1 = 32 for
-* 10 ns, amplified and resampled as the sequencer does, with residues of
-* -50, -12.5, +12.5 and +50 mV about the 12.5 mV of SHIFT. One step is
-* 25 ns fast and 100 ns slow; AMPLIFY is four steps, RESAMPLE two.
+* Four conversions in one transient, each sampled for 50 ns, held at
+* D1 = 32 for 10 ns, amplified and resampled as the sequencer does, with
+* residues of -50, -12.5, +12.5 and +50 mV about the 12.5 mV of SHIFT, and
+* then left for the 150 ns of FINE, in which C_F is reset. One step is
+* 25 ns fast and 100 ns slow; AMPLIFY is four steps, RESAMPLE two. A reset
+* of 40 ns alone left the output 0.34 V off after the -50 mV cycle at
+* ss_cold. A fifth conversion at D1 = 0 and zero residue shows how much of
+* the bottom plates' jump from their code levels to the amplifier outputs
+* at the start of RESAMPLE is still left at its end.
 .param fast    = 1
 .param step    = {25n*fast + 100n*(1-fast)}
 .param edge    = 100p
-.param ttrack  = 30n
+.param ttrack  = 50n
 .param tamp    = {ttrack + 10n}
 .param thold   = {tamp + 3*step}
 .param tres    = {tamp + 4*step}
-.param tcycle  = {tres + 2*step}
-.param r0 = -0.050 r1 = -0.0125 r2 = 0.0125 r3 = 0.050
+.param tcycle  = {tres + 2*step + 150n}
+.param r0 = -0.050 r1 = -0.0125 r2 = 0.0125 r3 = 0.050 kick = -0.7875
 
 * --------------------------------------------------------------------------
 * Supplies, references, bias and input
@@ -43,11 +48,13 @@ Rbias    IBIAS    0        1meg
 Vinp     inp      0  pwl(0 {0.6+0.5*(0.0125+r0)}
 + {1*tcycle} {0.6+0.5*(0.0125+r0)} {1*tcycle+1n} {0.6+0.5*(0.0125+r1)}
 + {2*tcycle} {0.6+0.5*(0.0125+r1)} {2*tcycle+1n} {0.6+0.5*(0.0125+r2)}
-+ {3*tcycle} {0.6+0.5*(0.0125+r2)} {3*tcycle+1n} {0.6+0.5*(0.0125+r3)})
++ {3*tcycle} {0.6+0.5*(0.0125+r2)} {3*tcycle+1n} {0.6+0.5*(0.0125+r3)}
++ {4*tcycle} {0.6+0.5*(0.0125+r3)} {4*tcycle+1n} {0.6+0.5*kick})
 Vinn     inn      0  pwl(0 {0.6-0.5*(0.0125+r0)}
 + {1*tcycle} {0.6-0.5*(0.0125+r0)} {1*tcycle+1n} {0.6-0.5*(0.0125+r1)}
 + {2*tcycle} {0.6-0.5*(0.0125+r1)} {2*tcycle+1n} {0.6-0.5*(0.0125+r2)}
-+ {3*tcycle} {0.6-0.5*(0.0125+r2)} {3*tcycle+1n} {0.6-0.5*(0.0125+r3)})
++ {3*tcycle} {0.6-0.5*(0.0125+r2)} {3*tcycle+1n} {0.6-0.5*(0.0125+r3)}
++ {4*tcycle} {0.6-0.5*(0.0125+r3)} {4*tcycle+1n} {0.6-0.5*kick})
 Rinp     inp      VINP     50
 Rinn     inn      VINN     50
 Vfast    fs       0        {fast*vdd}
@@ -60,7 +67,7 @@ Vtrack   trk      0  pulse({vdd} 0 {ttrack} {edge} {edge} {tcycle-ttrack-edge} {
 Vamp     amp      0  pulse(0 {vdd} {tamp} {edge} {edge} {4*step-edge} {tcycle})
 Vhold    hld      0  pulse(0 {vdd} {thold} {edge} {edge} {3*step-edge} {tcycle})
 Vres     res      0  pulse(0 {vdd} {tres} {edge} {edge} {2*step-edge} {tcycle})
-Vcode5   c5       0  {vdd}
+Vcode5   c5       0  pwl(0 {vdd} {4*tcycle} {vdd} {4*tcycle+1n} 0)
 Vcode0   c0       0  0
 Rtrack   trk      TRACK     50
 Rres     res      RESAMPLE  50
@@ -114,12 +121,13 @@ let ta = v(ptamp)*1e-9
 let tr = v(ptres)*1e-9
 let tc = v(ptcycle)*1e-9
 let st = v(pstep)*1e-9
-let tend = 4*tc
+let tend = 5*tc
 let tmax = st/50
 let amp_time = 4*v(pstep)
 set ta = "$&ta"
 set tr = "$&tr"
 set tc = "$&tc"
+set st = "$&st"
 set tend = "$&tend"
 set tmax = "$&tmax"
 set amp_time = "$&amp_time"
@@ -128,6 +136,7 @@ linearize
 let ta = $ta
 let tr = $tr
 let tc = $tc
+let st = $st
 let amp_time = $amp_time
 let vd = v(aop) - v(aon)
 let vi = v(vinp) - v(vinn)
@@ -135,31 +144,33 @@ set wr_singlescale
 set wr_vecnames
 wrdata amp_char.dat vd
 let n = vector(length(time))
-let inputs = vector(4)
-let held = vector(4)
-let taus = vector(4)
-let slews = vector(4)
+let inputs = vector(5)
+let held = vector(5)
+let taus = vector(5)
+let slews = vector(5)
 let cycle = 0
-while cycle < 4
+while cycle < 5
   let start = cycle*tc
-  let ktrack = floor((start + 29n)/20p)
+  let ktrack = floor((start + 49n)/20p)
   let kamp = floor((start + ta)/20p)
   let kres = floor((start + tr)/20p)
-  let kend = floor((start + tc - 0.5n)/20p)
+  let kend = floor((start + tr + 2*st - 0.5n)/20p)
   let vamp = vd[kres - 5]
   let inputs[cycle] = vi[ktrack]
   let held[cycle] = vd[kend]
-  let window = (n ge kamp) * (n lt kres - 5)
-  let error = abs(vd - vamp)
-  let k10 = vecmax(window * (error gt 0.1*abs(vamp)) * n)
-  let k01 = vecmax(window * (error gt 0.01*abs(vamp)) * n)
-  let taus[cycle] = (k01 - k10)*20e-3/ln(10)
-  let rising = vd*vamp/abs(vamp)
-  let c20 = window * (rising ge 0.2*abs(vamp))
-  let c60 = window * (rising ge 0.6*abs(vamp))
-  let k20 = vecmin(c20*n + (1 - c20)*1e9)
-  let k60 = vecmin(c60*n + (1 - c60)*1e9)
-  let slews[cycle] = 0.4*abs(vamp)/((k60 - k20 + 1)*20e-3)
+  if cycle < 4
+    let window = (n ge kamp) * (n lt kres - 5)
+    let error = abs(vd - vamp)
+    let k10 = vecmax(window * (error gt 0.1*abs(vamp)) * n)
+    let k01 = vecmax(window * (error gt 0.01*abs(vamp)) * n)
+    let taus[cycle] = (k01 - k10)*20e-3/ln(10)
+    let rising = vd*vamp/abs(vamp)
+    let c20 = window * (rising ge 0.2*abs(vamp))
+    let c60 = window * (rising ge 0.6*abs(vamp))
+    let k20 = vecmin(c20*n + (1 - c20)*1e9)
+    let k60 = vecmin(c60*n + (1 - c60)*1e9)
+    let slews[cycle] = 0.4*abs(vamp)/((k60 - k20 + 1)*20e-3)
+  end
   let cycle = cycle + 1
 end
 let amp_tau = (taus[1] + taus[2])/2
@@ -173,6 +184,8 @@ let out0 = held[0]
 let out1 = held[1]
 let out2 = held[2]
 let out3 = held[3]
+let kick_in = inputs[4]
+let kick_out = held[4]
 echo "amp_in_0 = $&in0"
 echo "amp_in_1 = $&in1"
 echo "amp_in_2 = $&in2"
@@ -181,6 +194,8 @@ echo "amp_out_0 = $&out0"
 echo "amp_out_1 = $&out1"
 echo "amp_out_2 = $&out2"
 echo "amp_out_3 = $&out3"
+echo "kick_in = $&kick_in"
+echo "kick_out = $&kick_out"
 echo "amp_time_ns = $&amp_time"
 echo "amp_tau_ns = $&amp_tau"
 echo "amp_slew_v_per_ns = $&amp_slew"

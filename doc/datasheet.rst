@@ -1,0 +1,259 @@
+.. ==========================================================================
+.. datasheet.rst   donestep_adc datasheet
+.. ==========================================================================
+
+==========================================================
+donestep_adc: 10-bit, 2 MS/s two-step SAR ADC on SG13G2
+==========================================================
+
+1 Description
+=============
+
+donestep_adc is a 10-bit two-step successive-approximation ADC for the I/Q
+baseband of a narrowband sub-GHz receiver. It is hard IP on IHP SG13G2, built on
+sg13_lv devices, and runs from 1.08 to 1.32 V and -40 to 85 C. It converts at
+2 MS/s, or at 0.5 MS/s in the receiver's low-power listen mode, selected by the
+FAST pin. The full scale is 1.6 Vpp differential between references 0.8 V apart.
+
+A 6-bit coarse search runs on a binary cap_cmim DAC with bottom-plate sampling.
+The charge left on the DAC is then transferred into the 4-unit feedback capacitor
+of a fully differential folded-cascode amplifier, so the DAC is the amplifier's
+input capacitor and the residue gain of 16 is a capacitor ratio. The held output
+is resampled onto the same DAC for a 6-bit fine search. The code is
+D = 16 D1 + D2 - 24, clipped to 0..1023, and two redundant bits absorb coarse
+decision errors of up to 1.5 coarse LSB.
+
+2 Block diagram
+===============
+
+The four analog blocks and the sequencer are connected as follows.
+
+::
+
+            TRACK, RESAMPLE                  CODE[5:0], SHIFT, TRACK, RESAMPLE
+                 |                                     |
+  VINP, VINN --> sampling_switch --BPP/BPN[6:0]--> cdac (2 x 64 Cu) <--AOP/AON--+
+                 | VTOP     |                        |                          |
+                 |          +------- XP, XN ---------+--> comparator --CMP--+   |
+                 |                      |                  (CLK, EN)        |   |
+                 +------------------> residue_amp (C_F = 4 Cu) -------------|---+
+                            AMPLIFY, HOLD, FAST_Q, IBIAS                    |
+                                                                            v
+                                CLK, RST_N, FAST --> donestep_seq --> DOUT[9:0], VALID
+
+3 Pins
+======
+
+The IP has the pins in table 1. The levels are those that the test benches
+apply, each through the source given.
+
+.. list-table:: Table 1. Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Source in the benches
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - corner supply
+   * - VINP, VINN
+     - input
+     - 0.2 to 1.0 V each, common mode 0.6 V
+     - 50 ohm each
+   * - VREFP, VREFN
+     - input
+     - 1.0 V and 0.2 V
+     - 50 ohm each
+   * - IBIAS
+     - input
+     - 10 uA into the IP
+     - current source with 1 Mohm in parallel
+   * - CLK
+     - input
+     - 40 MHz, 100 ps edges
+     - 50 ohm
+   * - RST_N
+     - input
+     - asynchronous assert, synchronised release
+     - logic level
+   * - FAST
+     - input
+     - 1 for 2 MS/s, 0 for 0.5 MS/s, taken at the next conversion start
+     - logic level
+   * - DOUT[9:0]
+     - output
+     - offset binary, 0 at -0.8 V and 1023 at +0.8 V
+     - logic
+   * - VALID
+     - output
+     - one-clock strobe with each new code
+     - logic
+
+4 Timing
+========
+
+A conversion is 20 steps. The sequencer changes its outputs on rising CLK edges,
+and the comparator decides while CLK is low. Table 2 gives the length of each phase
+in both settings. In the slow setting the amplifier runs at a quarter of its bias,
+so its two phases take four clocks a step, while the searches keep one clock a step
+and SAMPLE takes the rest of the 80 clocks.
+
+.. list-table:: Table 2. Conversion sequence
+   :header-rows: 1
+
+   * - Phase
+     - Steps
+     - Fast (2 MS/s)
+     - Slow (0.5 MS/s)
+     - Action
+   * - SAMPLE
+     - 2
+     - 50 ns
+     - 1100 ns
+     - bottom plates track the input, top plates on VTOP, C_F reset, VALID with the previous code
+   * - COARSE
+     - 6
+     - 150 ns
+     - 150 ns
+     - top switch opens, then the bottom switches; six decisions give D1
+   * - AMPLIFY
+     - 4
+     - 100 ns
+     - 400 ns
+     - the DAC's charge moves into C_F, SHIFT subtracts half a coarse LSB
+   * - RESAMPLE
+     - 2
+     - 50 ns
+     - 200 ns
+     - the bottom plates take the amplifier outputs
+   * - FINE
+     - 6
+     - 150 ns
+     - 150 ns
+     - six decisions give D2
+
+VALID rises with the first SAMPLE clock of the next conversion, so the latency is
+one conversion. After RST_N is released, the first VALID carries a whole
+conversion that starts on the third clock.
+
+5 Electrical characteristics
+============================
+
+The table below gives every row of the sign-off configuration with its least,
+typical and greatest value over the five corners (tt, ss_hot, ff_cold, ss_cold,
+ff_hot) and the fixed-seed mismatch samples of one whole `signoff run`. The run is
+named in the table's first line. The residue amplifier's core and network are
+simulated as their extraction from the drawn layout in every transistor row; the
+sampling switch, the DAC, the comparator and the amplifier's phase logic are
+schematics with estimated wire loads. The model rows come from the real-number
+model of section 7, characterised at the same corner and sample. Rows with a
+statistic give the mean less and plus three sigma as least and greatest. The
+comparator noise is an estimate from .noise, since ngspice has no periodic noise
+analysis.
+
+.. include:: characteristics.inc
+
+6 Power
+=======
+
+Power is taken from the supply, reference and bias currents of a whole-converter
+transient at the typical corner, averaged over the judged conversions.
+
+POWER_TABLE
+
+7 Real-number model
+===================
+
+7.1 Equations
+-------------
+
+model/donestep_model.sv is a real-number SystemVerilog model of the analog core,
+driven by the same sequencer RTL and run in Icarus. It holds these equations.
+
+- Sampling: at the fall of TRACK the differential input is held, with the kT/C noise
+  of two 2.45 pF sides as a seeded Gaussian.
+- DAC level for a code c and SHIFT s, with bit weights w_i and spare weight w_s in
+  units of the mean unit: V_DAC = (2 sum(w_i c_i) - sum(w_i) - w_s (1 - s)) (VREFP -
+  VREFN) / (sum(w_i) + w_s). The n side takes the complement of the code and keeps
+  its spare at VREFP.
+- Comparator: CMP = a (V_held - V_DAC) - V_os + sigma_n N(0, 1) > 0, where a is the
+  share of the input that reaches the top plates against their parasitics.
+- Residue: at the end of AMPLIFY the input that leaves the same charge at D1 = 32 is
+  V_held - V_DAC(D1, 1) + V_DAC(32, 1). The output held by the DAC is the measured
+  transfer of that input, interpolated between four points and held beyond the
+  outer two, where the amplifier clips. Settling scales it by
+  f(T) / f(T_char), where f is the settled share of a step after a slew at the
+  measured rate and an exponential with the measured time constant, T the AMPLIFY
+  time of the run and T_char that of the characterisation.
+- Fine search: the same comparison with the held output in place of the input.
+- SHIFT, the code combination D = 16 D1 + D2 - 24 and the clipping come from the
+  sequencer RTL itself.
+
+VTOP cancels out of the differential charge equations, since the plates sit at
+VTOP whenever charge is counted, so the model does not carry it. The charge that
+leaks off the floating top plates is left out. The project row x_hold_droop bounds
+it at 0.25 LSB over the coarse search of a 0.80 V input at every corner (0.200 LSB
+at worst over the crossings), which is a quarter of the agreement limit.
+
+7.2 Characterisation
+--------------------
+
+Every bench that runs the model first characterises the blocks at its own corner
+and sample, through the header and netlist that signoff gives the command, so that
+the drawn amplifier is its extraction. Table 3 lists the block runs.
+
+.. list-table:: Table 3. Block runs of one characterisation
+   :header-rows: 1
+
+   * - Deck
+     - Parameters
+     - CPU, typical
+   * - benches/comp_offset.sp
+     - comparator offset, binary search to 0.25 mV
+     - 7 s
+   * - benches/comp_noise.sp
+     - comparator noise, a .noise estimate
+     - 3 s
+   * - benches/dac_weights.sp
+     - bit weights, top-plate share, reference levels under the IP's load
+     - 13 s
+   * - benches/char/amp_char.sp
+     - transfer at residues of -50, -12.5, +12.5 and +50 mV, time constant, slew rate
+     - 30 s fast, 30 s slow
+
+A mismatch sample draws its own values in each of these decks, so a model sample
+carries every block's mismatch, although the draws differ from those of a
+whole-converter run with the same seed. For that reason adc_fast and adc_slow
+compare the model with the transistors at the corners only.
+
+7.3 Agreement and records
+-------------------------
+
+MODEL_RESULTS
+
+8 Layout
+========
+
+The residue amplifier's core and network are drawn by layout/draw_residue_amp.py
+with klayout.db. The core measures 170.98 by 223.72 um and the network 107.40 by
+93.78 um. Both pass the kit's DRC deck with zero errors and match their schematics
+in LVS. The input pair is a common centroid with dummies, the fold sinks, the CMFB
+devices and the loads are interdigitated, and C_F is one array of eight units with
+the two sides interleaved inside a ring of dummy units.
+
+9 Plots
+=======
+
+The plots in doc/plots were made by tools/plots.py from the runs named below.
+
+PLOTS_LIST
+
+10 Open items
+=============
+
+Everything not met or not built is listed in signoff/pending, which CI prints after
+every run.
+
+OPEN_ITEMS

@@ -8,7 +8,10 @@ comparator input-referred noise, estimate from .noise
 * integration window T_int measured in a transient at the same corner.
 
 .include ../spice/comparator.spice
-.options num_threads=1
+* Gear at reltol 1e-4, with abstol 1e-10 and vntol 1e-5: the defaults stopped
+* with a time step too small on the noise copy's tail in seven of forty
+* mismatch samples. The typical figure is unchanged.
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 
 .param vcm = 0.30
 

@@ -231,7 +231,67 @@ compare the model with the transistors at the corners only.
 7.3 Agreement and records
 -------------------------
 
-MODEL_RESULTS
+RECORDS_INTRO
+
+The model's longer records are made by `make records` at the typical corner,
+outside CI, with the blocks characterised as in table 3. The figures below come
+from one run on commit c1609c3. DNL and INL are taken by the code-density method
+from a ramp over both end codes with 20 conversions a code (21000 conversions), so
+each DNL value is resolved to 0.05 LSB. Both settings have no missing code.
+
+.. list-table:: Table 5. Model DNL and INL at tt
+   :header-rows: 1
+
+   * - Setting
+     - Largest DNL
+     - Largest INL, end-point
+     - Missing codes
+   * - fast, 2 MS/s
+     - 0.30 LSB
+     - 0.21 LSB
+     - 0
+   * - slow, 0.5 MS/s
+     - 0.25 LSB
+     - 0.26 LSB
+     - 0
+
+The SNDR against input frequency in table 6 was taken from coherent records of
+4096 conversions at 0.78 V peak. It is flat within 0.03 dB because the model
+samples the input ideally and holds no tracking dynamics or switch nonlinearity,
+so the records show the converter's static errors and the comparator's noise.
+
+.. list-table:: Table 6. Model SNDR against input frequency at tt
+   :header-rows: 1
+
+   * - Fast input
+     - Fast SNDR
+     - Slow input
+     - Slow SNDR
+   * - 6.35 kHz
+     - 61.51 dB
+     - 1.59 kHz
+     - 61.55 dB
+   * - 49.32 kHz
+     - 61.49 dB
+     - 12.33 kHz
+     - 61.54 dB
+   * - 199.71 kHz
+     - 61.49 dB
+     - 49.93 kHz
+     - 61.56 dB
+   * - 498.54 kHz
+     - 61.48 dB
+     - 124.63 kHz
+     - 61.57 dB
+   * - 747.56 kHz
+     - 61.51 dB
+     - 186.89 kHz
+     - 61.56 dB
+   * - 995.61 kHz
+     - 61.49 dB
+     - 248.90 kHz
+     - 61.55 dB
+
 
 8 Layout
 ========

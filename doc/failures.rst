@@ -205,6 +205,14 @@ typical corner, unless the entry names another corner or an extracted layout.
    adds it in proportion to the distance of D1's DAC level from mid-scale, which
    left 1 LSB at ss_cold (model rerun on that run's parameters).
 
+5.5 Comparator noise deck stopped in mismatch samples
+   In the first whole run with the model, the model bench's comparator noise run
+   stopped with a time step too small at 0.05 ps on the noise copy's tail in seven
+   of its forty mismatch samples, so those samples gave no SNDR. Cause: the start
+   of the integration-time transient under the default tolerances. Fix: gear at
+   reltol 1e-4 with abstol 1e-10 and vntol 1e-5, which ran all seven and gave the
+   same 0.279 mV at tt as before.
+
 6 Layout
 ========
 

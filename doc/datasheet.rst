@@ -161,7 +161,22 @@ analysis.
 Power is taken from the supply, reference and bias currents of a whole-converter
 transient at the typical corner, averaged over the judged conversions.
 
-POWER_TABLE
+Table 4 gives the power of the two settings from the whole signoff run of CI on
+commit c1609c3 (amplifier extracted, other blocks schematic), in adc_fast and
+adc_slow at tt. The sequencer's logic is simulated in Icarus and not counted.
+
+.. list-table:: Table 4. Power at tt, 1.2 V, 27 C
+   :header-rows: 1
+
+   * - Setting
+     - Power
+     - Limit
+   * - fast, 2 MS/s
+     - 1.375 mW
+     - 3 mW
+   * - slow, 0.5 MS/s
+     - 0.267 mW
+     - 0.8 mW
 
 7 Real-number model
 ===================
@@ -209,19 +224,19 @@ the drawn amplifier is its extraction. Table 3 lists the block runs.
 
    * - Deck
      - Parameters
-     - CPU, typical
+     - CPU, mean of the CI run
    * - benches/comp_offset.sp
      - comparator offset, binary search to 0.25 mV
-     - 7 s
+     - 6 s
    * - benches/comp_noise.sp
      - comparator noise, a .noise estimate
-     - 3 s
+     - 2 s
    * - benches/dac_weights.sp
      - bit weights, top-plate share, reference levels under the IP's load
      - 13 s
    * - benches/char/amp_char.sp
-     - transfer at residues of -50, -12.5, +12.5 and +50 mV, time constant, slew rate
-     - 30 s fast, 30 s slow
+     - transfer at residues of -50, -12.5, +12.5 and +50 mV, time constant, slew rate, RESAMPLE residue at D1 = 0
+     - 61 s fast, 51 s slow
 
 A mismatch sample draws its own values in each of these decks, so a model sample
 carries every block's mismatch, although the draws differ from those of a
@@ -231,7 +246,14 @@ compare the model with the transistors at the corners only.
 7.3 Agreement and records
 -------------------------
 
-RECORDS_INTRO
+In the whole signoff run of CI on commit c1609c3 the model's SNDR for a 995.6 kHz
+sine at 2 MS/s was 61.22 to 61.49 dB over the five corners, and 60.22 to 61.54 dB
+over the 33 of 40 mismatch samples that ran (eight at each corner). The other seven
+samples stopped in the comparator noise deck and gave no figure; that deck was
+mended afterwards (doc/failures.rst, 5.5). The model's codes differed from the
+transistors' by at most 1 LSB at the six fast DC inputs and at the three slow ones,
+at every corner. The inputs of -0.40 and +0.40 V lie on code transitions, where a
+difference of 1 LSB is expected from any residual error.
 
 The model's longer records are made by `make records` at the typical corner,
 outside CI, with the blocks characterised as in table 3. The figures below come
@@ -308,7 +330,24 @@ the two sides interleaved inside a ring of dummy units.
 
 The plots in doc/plots were made by tools/plots.py from the runs named below.
 
-PLOTS_LIST
+.. list-table:: Table 7. Plots
+   :header-rows: 1
+
+   * - File
+     - Content
+     - Source
+   * - spectrum.png
+     - model output spectrum, 4096 conversions, 995.6 kHz at 2 MS/s
+     - model bench at tt, CI run on commit c1609c3
+   * - dnl_inl.png
+     - model DNL and INL of both settings
+     - `make records` on commit c1609c3
+   * - residue_settling.png
+     - differential output of the extracted amplifier through the characterisation's five conversions, fast setting
+     - amplifier characterisation of the model bench at tt, CI run on commit c1609c3
+   * - layout_core.png, layout_network.png
+     - drawn amplifier core and network
+     - `make layout` on commit c1609c3
 
 10 Open items
 =============
@@ -316,4 +355,22 @@ PLOTS_LIST
 Everything not met or not built is listed in signoff/pending, which CI prints after
 every run.
 
-OPEN_ITEMS
+Table 8 lists the items open at this release.
+
+.. list-table:: Table 8. Open items
+   :header-rows: 1
+
+   * - Item
+     - Status
+   * - X range at the fs crossings
+     - X falls to -0.184 V at fs_cold_high and -0.162 V at fs_hot_high against the project's -0.15 V (doc/crossings.rst); the charge lost there is 0.024 and 0.075 LSB
+   * - Amplifier gain across the swing
+     - 65.18 dB at ff_hot over +-0.41 V against the plan's 66 dB
+   * - X ceiling
+     - 0.899 V at ss_cold against the plan's 0.75 V
+   * - Phase edge gaps
+     - up to 1.56 ns at ss_hot against the plan's 1 ns, with the order of every edge kept
+   * - 4 MS/s stretch row
+     - 3.44 LSB at ss_cold against 2 LSB (stretch, gates nothing)
+   * - CI time
+     - 40.7 minutes on 8 cores (266 CPU minutes of benches) against the 30-minute aim

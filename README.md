@@ -73,15 +73,70 @@ charge that leaks off them at ff_hot within 0.25 LSB.
 model/donestep_model.sv is a real-number SystemVerilog model of the analog core,
 run in Icarus with the sequencer RTL. It holds the charge equations of the DAC with
 its measured bit weights and reference levels, the comparator's offset and noise,
-and the residue amplifier's measured transfer, time constant and slew rate, and
+and the residue amplifier's measured transfer, time constant, slew rate and
+RESAMPLE residue, and
 takes every parameter from short block runs that the calling bench makes at its own
-corner and sample (donestep/characterise.py, about 55 CPU seconds). The bench
+corner and sample (donestep/characterise.py, about 80 CPU seconds). The bench
 `model` prints the SNDR of a 4096-conversion coherent sine at 995.6 kHz, adc_fast
 and adc_slow print the largest difference between the model's codes and their own
 at their DC inputs, and logic_bench checks the sequencer around the model with ideal
 parameters. The equations and the records are in doc/datasheet.rst.
 
-RESULTS_SECTION
+## 4 Results
+
+Table 3 is the table that signoff wrote (spec/table.md) in the whole `signoff run`
+of CI on a clean clone of commit c1609c3, copied unchanged. The amplifier core and
+network are simulated as their extraction from the drawn layout in every row that
+uses them; the sampling switch, the DAC, the comparator and the amplifier's phase
+logic are schematics with estimated wire loads, so signoff reports the converter's
+rows as met on the schematic. The model rows come from the real-number model,
+characterised at the same corner. In that run seven of the forty model mismatch
+samples stopped in the comparator noise deck, which was mended afterwards
+(doc/failures.rst, 5.5), so the two model mismatch rows read not measured there.
+residue_amp ended SIGNOFF PASS in the same run. The datasheet gives least, typical
+and greatest values.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| six DC inputs, fast setting, end-point gain and offset corrected, no trim | at most 2 | 1.0766 | LSB | ss_cold | 0.3461 | 1.0766 | met on the schematic |
+| three DC inputs, slow setting, end-point gain and offset corrected, no trim | at most 2 | 0.5788 | LSB | ff_hot | 0.4211 | 0.5788 | met on the schematic |
+| near-Nyquist sine at 2 MS/s on transistors, error after a sine fit | at most 2 | 0.6324 | LSB | tt | 0.6324 | 0.6324 | met on the schematic |
+| power in the fast setting, from a transient | at most 3 | 1.3749 | mW | tt | 1.3749 | 1.3749 | met on the schematic |
+| power in the slow setting, from a transient | at most 0.8 | 0.2667 | mW | tt | 0.2667 | 0.2667 | met on the schematic |
+| the six fast-setting DC inputs converted at 4 MS/s | at most 2 | 3.4383 | LSB | ss_cold | 0.1999 | 3.4383 | missed on the schematic (stretch) |
+| residue gain, fast setting, 16 within 3% | at least 15.52, at most 16.48 | 15.706 |  | ss_cold fast=1 | 15.706 | 15.83 | met on the schematic |
+| residue gain, slow setting, 16 within 3% | at least 15.52, at most 16.48 | 15.847 |  | ff_hot fast=0 | 15.847 | 15.878 | met on the schematic |
+| settling to 1% of the final residue, fast setting | at most 125 | 67.34 | ns | ss_hot fast=1 | 32.02 | 67.34 | met on the schematic |
+| differential loop phase margin, fast setting | at least 60 | 90.163 | deg | ff_hot fast=1 | 90.163 | 95.689 | met on the schematic |
+| differential loop phase margin, slow setting | at least 60 | 88.552 | deg | ff_hot fast=0 | 88.552 | 89.879 | met on the schematic |
+| common-mode loop phase margin, fast setting | at least 50 | 58.383 | deg | ss_cold fast=1 | 58.383 | 71.725 | met on the schematic |
+| common-mode loop phase margin, slow setting | at least 50 | 78.073 | deg | ss_cold fast=0 | 78.073 | 93.378 | met on the schematic |
+| index of the first conversion within 2 LSB of its settled code after a supply ramp | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
+| input-referred rms noise, an estimate from .noise | at most 1.5 | 0.32247 | mV | ff_hot | 0.22247 | 0.32247 | met on the schematic |
+| input offset under mismatch, untrimmed, mean plus and minus 3 sigma | at least -15, at most 15 | 6.7624 | mV | tt, 3sigma of 30 samples | -6.379 | 6.7624 | met on the schematic |
+| model SNDR, near-Nyquist input at 2 MS/s | at least 56 | 61.215 | dB | ss_cold | 61.215 | 61.49 | met on the schematic |
+| model SNDR with every block's mismatch drawn, near-Nyquist input at 2 MS/s | at least 56 |  | dB |  |  |  | not measured |
+| model SNDR, near-Nyquist input at 2 MS/s | at least 59 | 61.215 | dB | ss_cold | 61.215 | 61.49 | met on the schematic (stretch) |
+| largest difference of model and transistor codes at the fast DC inputs | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| largest difference of model and transistor codes at the slow DC inputs | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs left unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 3.4626 | ns | tt | 3.4626 | 3.4626 | met |
+| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | met |
+| violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| residue gain for residues of 25.5 mV, the coarse error the redundancy must absorb | at least 15.52, at most 16.48 | 15.726 |  | ss_hot fast=1 | 15.726 | 15.883 | met on the schematic |
+| input offset under mismatch at every corner, mean plus and minus 3 sigma | at least -15, at most 15 | 7.4036 | mV | ff_cold, 3sigma of 30 samples | -7.187 | 7.4036 | met on the schematic |
+| six fast DC inputs on four fixed-seed mismatch samples, every sample within the limit | at most 2 | 0.6538 | LSB | tt sample 2 | 0.3231 | 0.6538 | met on the schematic |
+| residue amplifier input-referred offset under mismatch, mean plus and minus 3 sigma | at least -4, at most 4 | -2.4222 | mV | tt fast=1 quick=1, 3sigma of 12 samples | -2.4222 | 2.2136 | met on the schematic |
+| charge lost off the top plates over the coarse search of +-0.80 V | at most 0.25 | 0.18468 | LSB | ff_hot | 0.027171 | 0.18468 | met on the schematic |
+| lowest top-plate level through the coarse search of +-0.80 V | at least -0.15 | -0.13217 | V | ff_cold | -0.13217 | -0.10159 | met on the schematic |
+| largest bit-weight error of the DAC from top-plate charge steps, eight fixed-seed samples | at most 0.5 | 0.14178 | LSB | tt sample 6 | 0.027712 | 0.14178 | met on the schematic |
+| device voltages beyond the kit's lv limits with SWSOA on, waived main-switch gate-to-bulk excluded | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| model SNDR near Nyquist at 2 MS/s, eight fixed-seed samples of every block's mismatch at every corner | at least 56 |  | dB |  |  |  | not measured |
+
+adc_fast prints the uncorrected gain error, 0.06% at tt, which is the quantisation
+of the end codes. The drawn amplifier core is 170.98 by 223.72 um and the network
+107.40 by 93.78 um, with zero DRC errors and an LVS match.
 
 ## 5 Commands
 
@@ -111,11 +166,44 @@ The project needs the following tools on the machine.
 | IHP SG13G2 PDK under PDK_ROOT | device models and the layout's PCells and decks |
 | Python 3 with NumPy, pytest, matplotlib and the klayout module | measurement code and its tests, the layout script, the plots |
 
-CPU_SECTION
+## 7 CPU time
+
+Each ngspice run is single-threaded, and signoff runs eight at once on the eight
+cores. Table 4 gives the time of every bench's runs in the same CI run, from the
+times of the files in each run folder (`python3 tools/bench_cpu.py`), so it includes
+the slowing of eight runs sharing the machine. The commands model, adc_fast and
+adc_slow include their block characterisations. The whole CI run took 40.7 minutes
+and 284 CPU minutes, with 34.2 minutes for the rows of donestep_adc, 4.4 for its three planted faults
+and 2.2 for all of residue_amp. That is over the 30-minute aim,
+mostly because of the forty model mismatch samples and the characterisations of
+the agreement runs.
+
+| Bench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| adc_fast | 9 | 62.0 | 8.7 |
+| model | 45 | 53.9 | 1.6 |
+| adc_slow | 5 | 34.7 | 7.8 |
+| residue | 22 | 27.8 | 2.4 |
+| adc_fast4 | 5 | 27.1 | 6.0 |
+| startup | 5 | 16.8 | 3.7 |
+| comp_offset | 150 | 16.3 | 0.2 |
+| adc_sine | 1 | 12.4 | 12.4 |
+| amp_loop | 10 | 7.2 | 1.1 |
+| flow | 1 | 2.2 | 2.2 |
+| switch_soa | 5 | 2.0 | 0.4 |
+| x_hold | 5 | 1.9 | 0.4 |
+| dac_weights | 8 | 1.6 | 0.2 |
+| comp_noise | 5 | 0.2 | 0.0 |
+| logic_bench | 1 | 0.0 | 0.0 |
+| logic_reset | 1 | 0.0 | 0.0 |
+| all | 278 | 266.1 | |
 
 ## 8 Open items
 
 Everything that is not met, not built or not run yet is listed in signoff/pending,
 which CI prints after every run.
 
-OPEN_SECTION
+The open items at this commit are the X range at two fs crossings (-0.184 V against
+the project's -0.15 V), three plan budgets (gain across the swing, the X ceiling and
+the edge gaps) and the CI time. The stretch row for 4 MS/s is printed as missed
+(3.44 LSB at ss_cold) and gates nothing.

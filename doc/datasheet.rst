@@ -162,7 +162,7 @@ Power is taken from the supply, reference and bias currents of a whole-converter
 transient at the typical corner, averaged over the judged conversions.
 
 Table 4 gives the power of the two settings from the whole signoff run of CI on
-commit c1609c3 (amplifier extracted, other blocks schematic), in adc_fast and
+commit 31ffabc (amplifier extracted, other blocks schematic), in adc_fast and
 adc_slow at tt. The sequencer's logic is simulated in Icarus and not counted.
 
 .. list-table:: Table 4. Power at tt, 1.2 V, 27 C
@@ -246,11 +246,9 @@ compare the model with the transistors at the corners only.
 7.3 Agreement and records
 -------------------------
 
-In the whole signoff run of CI on commit c1609c3 the model's SNDR for a 995.6 kHz
+In the whole signoff run of CI on commit 31ffabc the model's SNDR for a 995.6 kHz
 sine at 2 MS/s was 61.22 to 61.49 dB over the five corners, and 60.22 to 61.54 dB
-over the 33 of 40 mismatch samples that ran (eight at each corner). The other seven
-samples stopped in the comparator noise deck and gave no figure; that deck was
-mended afterwards (doc/failures.rst, 5.5). The model's codes differed from the
+over the forty mismatch samples (eight at each corner). The model's codes differed from the
 transistors' by at most 1 LSB at the six fast DC inputs and at the three slow ones,
 at every corner. The inputs of -0.40 and +0.40 V lie on code transitions, where a
 difference of 1 LSB is expected from any residual error.
@@ -373,4 +371,4 @@ Table 8 lists the items open at this release.
    * - 4 MS/s stretch row
      - 3.44 LSB at ss_cold against 2 LSB (stretch, gates nothing)
    * - CI time
-     - 40.7 minutes on 8 cores (266 CPU minutes of benches) against the 30-minute aim
+     - 41.5 minutes on 8 cores (298 CPU minutes) against the 30-minute aim

@@ -85,15 +85,13 @@ parameters. The equations and the records are in doc/datasheet.rst.
 ## 4 Results
 
 Table 3 is the table that signoff wrote (spec/table.md) in the whole `signoff run`
-of CI on a clean clone of commit c1609c3, copied unchanged. The amplifier core and
+of CI on a clean clone of commit 31ffabc, copied unchanged. The amplifier core and
 network are simulated as their extraction from the drawn layout in every row that
 uses them; the sampling switch, the DAC, the comparator and the amplifier's phase
 logic are schematics with estimated wire loads, so signoff reports the converter's
 rows as met on the schematic. The model rows come from the real-number model,
-characterised at the same corner. In that run seven of the forty model mismatch
-samples stopped in the comparator noise deck, which was mended afterwards
-(doc/failures.rst, 5.5), so the two model mismatch rows read not measured there.
-residue_amp ended SIGNOFF PASS in the same run. The datasheet gives least, typical
+characterised at the same corner. Both configurations ended SIGNOFF PASS in that
+run, and .ci/run exited 0. The datasheet gives least, typical
 and greatest values.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -115,7 +113,7 @@ and greatest values.
 | input-referred rms noise, an estimate from .noise | at most 1.5 | 0.32247 | mV | ff_hot | 0.22247 | 0.32247 | met on the schematic |
 | input offset under mismatch, untrimmed, mean plus and minus 3 sigma | at least -15, at most 15 | 6.7624 | mV | tt, 3sigma of 30 samples | -6.379 | 6.7624 | met on the schematic |
 | model SNDR, near-Nyquist input at 2 MS/s | at least 56 | 61.215 | dB | ss_cold | 61.215 | 61.49 | met on the schematic |
-| model SNDR with every block's mismatch drawn, near-Nyquist input at 2 MS/s | at least 56 |  | dB |  |  |  | not measured |
+| model SNDR with every block's mismatch drawn, near-Nyquist input at 2 MS/s | at least 56 | 61.004 | dB | tt sample 6 | 61.004 | 61.491 | met on the schematic |
 | model SNDR, near-Nyquist input at 2 MS/s | at least 59 | 61.215 | dB | ss_cold | 61.215 | 61.49 | met on the schematic (stretch) |
 | largest difference of model and transistor codes at the fast DC inputs | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | largest difference of model and transistor codes at the slow DC inputs | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
@@ -132,7 +130,7 @@ and greatest values.
 | lowest top-plate level through the coarse search of +-0.80 V | at least -0.15 | -0.13217 | V | ff_cold | -0.13217 | -0.10159 | met on the schematic |
 | largest bit-weight error of the DAC from top-plate charge steps, eight fixed-seed samples | at most 0.5 | 0.14178 | LSB | tt sample 6 | 0.027712 | 0.14178 | met on the schematic |
 | device voltages beyond the kit's lv limits with SWSOA on, waived main-switch gate-to-bulk excluded | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| model SNDR near Nyquist at 2 MS/s, eight fixed-seed samples of every block's mismatch at every corner | at least 56 |  | dB |  |  |  | not measured |
+| model SNDR near Nyquist at 2 MS/s, eight fixed-seed samples of every block's mismatch at every corner | at least 56 | 60.224 | dB | ff_hot sample 6 | 60.224 | 61.542 | met on the schematic |
 
 adc_fast prints the uncorrected gain error, 0.06% at tt, which is the quantisation
 of the end codes. The drawn amplifier core is 170.98 by 223.72 um and the network
@@ -172,31 +170,31 @@ Each ngspice run is single-threaded, and signoff runs eight at once on the eight
 cores. Table 4 gives the time of every bench's runs in the same CI run, from the
 times of the files in each run folder (`python3 tools/bench_cpu.py`), so it includes
 the slowing of eight runs sharing the machine. The commands model, adc_fast and
-adc_slow include their block characterisations. The whole CI run took 40.7 minutes
-and 284 CPU minutes, with 34.2 minutes for the rows of donestep_adc, 4.4 for its three planted faults
-and 2.2 for all of residue_amp. That is over the 30-minute aim,
+adc_slow include their block characterisations. The whole CI run took 41.5 minutes
+and 298 CPU minutes, with 35.0 minutes for the rows of donestep_adc, 4.1 for its
+three planted faults and 2.5 for all of residue_amp. That is over the 30-minute aim,
 mostly because of the forty model mismatch samples and the characterisations of
 the agreement runs.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| adc_fast | 9 | 62.0 | 8.7 |
-| model | 45 | 53.9 | 1.6 |
-| adc_slow | 5 | 34.7 | 7.8 |
-| residue | 22 | 27.8 | 2.4 |
-| adc_fast4 | 5 | 27.1 | 6.0 |
-| startup | 5 | 16.8 | 3.7 |
-| comp_offset | 150 | 16.3 | 0.2 |
-| adc_sine | 1 | 12.4 | 12.4 |
-| amp_loop | 10 | 7.2 | 1.1 |
+| model | 45 | 66.0 | 1.9 |
+| adc_fast | 9 | 61.2 | 8.2 |
+| adc_slow | 5 | 34.5 | 7.4 |
+| adc_fast4 | 5 | 27.8 | 6.1 |
+| residue | 22 | 27.4 | 2.4 |
+| startup | 5 | 16.6 | 3.7 |
+| comp_offset | 150 | 16.5 | 0.2 |
+| adc_sine | 1 | 12.3 | 12.3 |
+| amp_loop | 10 | 7.2 | 1.2 |
 | flow | 1 | 2.2 | 2.2 |
+| x_hold | 5 | 2.1 | 0.5 |
 | switch_soa | 5 | 2.0 | 0.4 |
-| x_hold | 5 | 1.9 | 0.4 |
-| dac_weights | 8 | 1.6 | 0.2 |
-| comp_noise | 5 | 0.2 | 0.0 |
+| dac_weights | 8 | 1.7 | 0.2 |
+| comp_noise | 5 | 0.1 | 0.0 |
 | logic_bench | 1 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| all | 278 | 266.1 | |
+| all | 278 | 277.6 | |
 
 ## 8 Open items
 

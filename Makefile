@@ -4,11 +4,12 @@
 
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWINGS := $(sort $(wildcard layout/draw_*.py))
 RTL      := rtl/donestep_seq.sv
 COSIM    := benches/donestep_seq_cosim.sv
 VVP      := build/rtl/donestep_seq.vvp
 
-.PHONY: all rtl layout test pytest signoff pending demo crossings records clean
+.PHONY: all rtl layout test pytest signoff pending demo crossings records model_corners skew clean
 
 all: rtl layout
 
@@ -22,10 +23,13 @@ $(VVP): $(RTL) $(COSIM)
 	iverilog -g2012 -Wall -s donestep_seq_cosim -o $@ $(RTL) $(COSIM)
 
 # ----------------------------------------------------------------------------
-# Drawn residue amplifier, built here and never committed
+# Drawn analog cells, built here and never committed
 # ----------------------------------------------------------------------------
 layout:
-	$(PYTHON) layout/draw_residue_amp.py --out build/layout
+	@set -e; for script in $(DRAWINGS); do \
+	    echo "== $$script"; \
+	    $(PYTHON) $$script --out build/layout; \
+	done
 
 # ----------------------------------------------------------------------------
 # What CI runs
@@ -48,8 +52,8 @@ pending:
 # ----------------------------------------------------------------------------
 # One conversion bench at the typical corner
 # ----------------------------------------------------------------------------
-demo: rtl
-	signoff sim signoff/donestep_adc.toml adc_fast --corner tt
+demo: rtl layout
+	signoff sim signoff/donestep_adc.toml adc_fast --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Shortest block benches at the crossings of the specification's ranges
@@ -57,7 +61,7 @@ demo: rtl
 CROSS_CORNERS := sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_low,fs_hot_high,ss_hot_bcs,ss_cold_bcs,ff_cold_wcs,ff_hot_wcs,ff_hot_high
 CROSS_BENCHES := switch_soa x_hold dac_step comp_noise comp_speed amp_loop
 
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p build/crossings
 	@status=0; signoff sim crossings/crossings.toml $(CROSS_BENCHES) \
 	    --corner $(CROSS_CORNERS) -j 4 --out build/crossings/run \
@@ -72,6 +76,25 @@ records: rtl layout
 	@status=0; signoff sim records/records.toml model_records --corner tt \
 	    --out build/records/run > build/records/records.log 2>&1 || status=$$?; \
 	    cat build/records/records.log; exit $$status
+
+# ----------------------------------------------------------------------------
+# Model mismatch at every corner, and the converter with skewed phase lines
+# ----------------------------------------------------------------------------
+MODEL_CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot
+
+model_corners: rtl layout
+	@mkdir -p build/model_corners
+	@status=0; signoff sim signoff/donestep_adc.toml model --corner $(MODEL_CORNERS) \
+	    --samples 8 -j 4 --out build/model_corners/run \
+	    > build/model_corners/model_corners.log 2>&1 || status=$$?; \
+	    cat build/model_corners/model_corners.log; exit $$status
+
+skew: rtl layout
+	@mkdir -p build/skew
+	@status=0; signoff sim records/skew.toml adc_skew --corner tt --samples 0 \
+	    --at skew_line=0,1,2,3,4,5,6 -j 4 --out build/skew/run \
+	    > build/skew/skew.log 2>&1 || status=$$?; \
+	    cat build/skew/skew.log; exit $$status
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ sys.path.insert(0, HERE)
 
 import adc_post  # noqa: E402
 from donestep import characterise, model, waveforms  # noqa: E402
+from donestep import codes as converter_codes  # noqa: E402
 
 
 def simulate(deck, context):
@@ -53,10 +54,11 @@ def main():
         print(f"parameter {name}: {value}")
     inputs = [item.vin for item in judged]
     codes = model.run(inputs, context["SIGNOFF_DIR"], parameters, fast=fast, seed=1)
-    differences = [abs(code - item.code) for code, item in zip(codes, judged)]
     for number, (code, item) in enumerate(zip(codes, judged), start=1):
         print(f"conversion {number}: transistors {item.code} model {code}")
-    print(f"model_agreement_lsb = {max(differences)}")
+    largest, mean = converter_codes.agreement(codes, [item.code for item in judged])
+    print(f"model_agreement_lsb = {largest}")
+    print(f"model_mean_difference_lsb = {mean:.4f}")
 
 
 if __name__ == "__main__":

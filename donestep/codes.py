@@ -53,3 +53,16 @@ def conversions(table, vdd, read_delay=10e-9):
             code |= (level > half) << bit
         result.append(Conversion(sample, vin, code))
     return result
+
+
+def agreement(model_codes, transistor_codes):
+    """Largest absolute and signed mean difference of model less transistor codes."""
+    model_codes, transistor_codes = list(model_codes), list(transistor_codes)
+    if not model_codes or len(model_codes) != len(transistor_codes):
+        raise ValueError(f"{len(model_codes)} model codes against {len(transistor_codes)} transistor codes")
+    differences = []
+    for model_code, transistor_code in zip(model_codes, transistor_codes):
+        if not all(isinstance(code, int) and 0 <= code < 1 << BITS for code in (model_code, transistor_code)):
+            raise ValueError(f"not a {BITS}-bit code: {model_code!r} or {transistor_code!r}")
+        differences.append(model_code - transistor_code)
+    return max(abs(difference) for difference in differences), sum(differences) / len(differences)

@@ -90,3 +90,34 @@ def test_mid_level_bit_fails(tmp_path):
     path.write_text("\n".join([text[0]] + rows) + "\n")
     with pytest.raises(waveforms.WaveformError):
         codes.conversions(waveforms.read_table(path), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Agreement of model and transistor codes
+# ----------------------------------------------------------------------------
+def test_agreement_known_answer():
+    largest, mean = codes.agreement([100, 512, 1000, 3], [101, 512, 998, 3])
+    assert largest == 2
+    assert mean == pytest.approx(0.25)
+
+
+def test_agreement_sign_is_model_less_transistors():
+    assert codes.agreement([10, 10], [9, 9]) == (1, 1.0)
+    assert codes.agreement([9, 9], [10, 10]) == (1, -1.0)
+
+
+def test_agreement_largest_in_both_orders():
+    assert codes.agreement([0, 5], [3, 5])[0] == 3
+    assert codes.agreement([5, 0], [5, 3])[0] == 3
+    assert codes.agreement([7, 0], [0, 1])[0] == 7
+
+
+def test_agreement_refuses_unequal_or_garbled_input():
+    with pytest.raises(ValueError):
+        codes.agreement([1, 2], [1])
+    with pytest.raises(ValueError):
+        codes.agreement([], [])
+    with pytest.raises(ValueError):
+        codes.agreement([1024], [0])
+    with pytest.raises(ValueError):
+        codes.agreement([1.5], [1])

@@ -39,10 +39,25 @@ test: rtl layout pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells' own configurations run one after another on two cores,
+# beside the converter's on six, and their logs are printed when all end.
+MAIN_CONFIG := signoff/donestep_adc.toml
+CELL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; rm -f build/logs/*.log build/logs/*.status
+	@( for config in $(CELL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run -j 2 $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status; \
+	done ) & cells=$$!; \
+	status=0; echo "== signoff run $(MAIN_CONFIG)"; \
+	signoff run -j 6 $(MAIN_CONFIG) || status=1; \
+	wait $$cells; \
+	for config in $(CELL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

@@ -27,7 +27,9 @@ def main():
     given = [value for name, value in os.environ.items() if name.upper() == "SIGNOFF_SKEW_LINE"]
     if len(given) != 1:
         raise SystemExit("skew: no skew_line given")
-    line = given[0]
+    line = float(given[0])
+    if line != int(line) or not 0 <= line <= 6:
+        raise SystemExit(f"skew: skew_line {given[0]} is not a line number 0 to 6")
     context = characterise.environment()
     text = characterise.deck_text(args.deck, context["SIGNOFF_HEADER"], context["SIGNOFF_NETLIST"])
     if text.count(CORE) != 1:

@@ -86,18 +86,14 @@ Raon           amp_cm      AON     2k
 * Run and count
 * ----------------------------------------------------------------------------
 
-* Waiver: the gate-to-bulk voltage of the sampling switches (xswitch_p0..6 and
-* xswitch_n0..6) reaches VIN + VDD. It exceeds 1.6 V only while the channel is
-* formed, and the channel then holds the oxide at about VDD, so only the
-* depletion region under it carries the rest. These lines are counted apart.
-*
-* The figures count distinct pairs of device and limit in this run's log, which
-* signoff writes to run.log in the run folder. Lines before the initial
-* transient solution are skipped, because the operating-point search tries
-* voltages of thousands of volts on its way. A missing log prints no number,
-* and so does a run without waived lines, since the flag then did not reach
-* the models. release_vds_v is the largest VDS of the release NAND's upper
-* NMOS, the device nearest its limit in earlier runs.
+* Waiver: the gate-to-bulk voltage of the sampling switches (the NMOS that
+* join VINP or VINN to a bottom-plate line under gate_p or gate_n) reaches
+* VIN + VDD. It exceeds 1.6 V only while the channel is formed, and the
+* channel then holds the oxide at about VDD, so only the depletion region
+* under it carries the rest. benches/soa_post.py counts these lines apart,
+* finding the switches by their nets, since an extraction renames devices.
+* release_vds_v is the largest VDS of the release NAND's upper NMOS, the
+* device nearest its limit in earlier runs.
 .control
 save v(xp) v(xn) v(xswitch.boot_reset_gate) v(xswitch.release_nand_s1)
 tran 20p 700n 0 0.5n
@@ -105,8 +101,6 @@ let release_vds = v(xswitch.boot_reset_gate) - v(xswitch.release_nand_s1)
 meas tran release_vds_max max release_vds from=1n to=700n
 let release_vds_v = release_vds_max
 echo "release_vds_v = $&release_vds_v"
-echo soa_waived = `test -s run.log && grep -q 'Initial Transient Solution' run.log && sed '1,/Initial Transient Solution/d' run.log | grep 'has exceeded' | sed 's/=.*//' | sort -u | grep -c -E 'xswitch\.xswitch_(p|n)(0|1|2|3|4|5|6)\.nsg13_lv_nmos: PSP103VA: Vgb'`
-echo soa_violations = `test -s run.log && grep -q 'xswitch\.xswitch_.*Vgb=' run.log && grep -q 'Initial Transient Solution' run.log && sed '1,/Initial Transient Solution/d' run.log | grep 'has exceeded' | sed 's/=.*//' | sort -u | grep -v -c -E 'xswitch\.xswitch_(p|n)(0|1|2|3|4|5|6)\.nsg13_lv_nmos: PSP103VA: Vgb'`
 .endc
 
 .end

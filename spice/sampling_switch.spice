@@ -69,7 +69,9 @@ Xrelease_nand_n2        release_nand_s1    bottom_on_late     VSS              V
 * falls, gate_drop ties the gate to the bottom plate and boot_reset takes both
 * to VSS, so no device ever holds the boosted level against VSS. The NMOS
 * with their bulk on the bottom plate sit in an isolated p-well (nBuLay), and
-* the nwell of the two PMOS is the top plate.
+* the nwell of the two PMOS is the top plate. The isolated well's NWell ring and
+* nBuLay are on VDD. Its two junction diodes are left out here, as the layout's
+* extraction has no device for them.
 
 Xboot_cap_p             boot_top_p         boot_bottom_p      cap_cmim w=18u l=18u                                           $ 0.5 pF, 10x the gate load
 Xboot_reset_p           boot_bottom_p      boot_reset_gate    VSS              VSS            sg13_lv_nmos w=4u     l=0.13u  $ overrides boot_input
@@ -80,8 +82,6 @@ Xpass_hold_p            pass_gate_p        gate_p             boot_bottom_p    b
 Xpass_start_p           pass_gate_p        bottom_on          boot_bottom_p    VSS            sg13_lv_nmos w=0.5u   l=0.13u  $ pulls pass_gate down in 0.1 ns at tt
 Xpass_release_p         pass_gate_p        bottom_on          VDD              VDD            sg13_lv_pmos w=2u     l=0.13u  $ overrides pass_hold at turn-off
 Xgate_drop_p            gate_p             pass_gate_p        boot_bottom_p    boot_bottom_p  sg13_lv_nmos w=2u     l=0.13u  $ gate falls in 0.15 ns at tt
-
-Cw_gate_p               gate_p             VSS                10f  $ route to seven switches
 
 * ----------------------------------------------------------------------------
 * Sampling switches, p side
@@ -110,7 +110,9 @@ Xtop_p2                 top_mid_p          top_gate           VTOP             V
 * falls, gate_drop ties the gate to the bottom plate and boot_reset takes both
 * to VSS, so no device ever holds the boosted level against VSS. The NMOS
 * with their bulk on the bottom plate sit in an isolated p-well (nBuLay), and
-* the nwell of the two PMOS is the top plate.
+* the nwell of the two PMOS is the top plate. The isolated well's NWell ring and
+* nBuLay are on VDD. Its two junction diodes are left out here, as the layout's
+* extraction has no device for them.
 
 Xboot_cap_n             boot_top_n         boot_bottom_n      cap_cmim w=18u l=18u                                           $ 0.5 pF, 10x the gate load
 Xboot_reset_n           boot_bottom_n      boot_reset_gate    VSS              VSS            sg13_lv_nmos w=4u     l=0.13u  $ overrides boot_input
@@ -121,8 +123,6 @@ Xpass_hold_n            pass_gate_n        gate_n             boot_bottom_n    b
 Xpass_start_n           pass_gate_n        bottom_on          boot_bottom_n    VSS            sg13_lv_nmos w=0.5u   l=0.13u  $ pulls pass_gate down in 0.1 ns at tt
 Xpass_release_n         pass_gate_n        bottom_on          VDD              VDD            sg13_lv_pmos w=2u     l=0.13u  $ overrides pass_hold at turn-off
 Xgate_drop_n            gate_n             pass_gate_n        boot_bottom_n    boot_bottom_n  sg13_lv_nmos w=2u     l=0.13u  $ gate falls in 0.15 ns at tt
-
-Cw_gate_n               gate_n             VSS                10f  $ route to seven switches
 
 * ----------------------------------------------------------------------------
 * Sampling switches, n side

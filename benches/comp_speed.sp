@@ -40,6 +40,7 @@ cloadn outn   0      5f
 
 .control
 save v(vdd) v(clk) v(outp) v(outn)
+save v(inp) v(inn)
 
 let slowest = 0
 let settled = 1
@@ -48,6 +49,8 @@ let half    = 0
 let t_clock = 0
 let t_out   = 0
 let t_decide_ns = 0
+let kick_diff = 0
+let kick_common = 0
 while sign > -2
   alterparam sign = $&sign
   reset
@@ -66,6 +69,28 @@ while sign > -2
   end
   meas tran outp_v find v(outp) at=47.5n > /dev/null
   meas tran outn_v find v(outn) at=47.5n > /dev/null
+
+  * Kickback onto the inputs over the second evaluation
+  let input_diff   = v(inp) - v(inn)
+  let input_common = (v(inp) + v(inn))/2
+  meas tran diff_start   find input_diff   at=$&t_clock > /dev/null
+  meas tran diff_high    max  input_diff   from=$&t_clock to=47.5n > /dev/null
+  meas tran diff_low     min  input_diff   from=$&t_clock to=47.5n > /dev/null
+  meas tran common_start find input_common at=$&t_clock > /dev/null
+  meas tran common_high  max  input_common from=$&t_clock to=47.5n > /dev/null
+  meas tran common_low   min  input_common from=$&t_clock to=47.5n > /dev/null
+  if diff_high - diff_start > kick_diff
+    let kick_diff = diff_high - diff_start
+  end
+  if diff_start - diff_low > kick_diff
+    let kick_diff = diff_start - diff_low
+  end
+  if common_high - common_start > kick_common
+    let kick_common = common_high - common_start
+  end
+  if common_start - common_low > kick_common
+    let kick_common = common_start - common_low
+  end
 
   * Wrong or unresolved decision in either evaluation
   if sign*(first_n - first_p) < 0.8*supply
@@ -91,6 +116,10 @@ end
 if settled = 1
   let t_decide_ns = 1e9*slowest
   echo "t_decide_ns = $&t_decide_ns"
+  let kick_diff_uv   = 1e6*kick_diff
+  let kick_common_mv = 1e3*kick_common
+  echo "kick_diff_uv = $&kick_diff_uv"
+  echo "kick_common_mv = $&kick_common_mv"
 end
 .endc
 

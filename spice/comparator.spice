@@ -22,9 +22,9 @@ XMGP2  EVALB EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=2  $ drives the res
 * ----------------------------------------------------------------------------
 * A small tail current keeps the pair near weak inversion and stretches the
 * integration, so the gain ahead of the latch is high and the latch devices
-* add little offset. The decision time is traded for it (6.4 ns for 100 uV
-* at ss_hot).
-XMT    TAIL  EVALB VDD   VDD  sg13_lv_pmos w=2u   l=1u    ng=1  $ 46 uA at tt
+* add little offset. The decision time is traded for it (11.0 ns for 100 uV
+* at ss_hot on the extracted layout).
+XMT    TAIL  EVALB VDD   VDD  sg13_lv_pmos w=2u   l=1u    ng=2  $ 46 uA at tt, halves about the centre line
 
 * input pair
 XMIP   DA    INP   TAIL  TAIL sg13_lv_pmos w=16u  l=0.4u  ng=4  $ area for offset
@@ -65,19 +65,5 @@ XMRP1  OUTN  RSTB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives a flip-
 XMRP2  OUTN  OUTP  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives a flip-flop input
 XMRN1  OUTN  RSTB  RNN   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ stacked pair
 XMRN2  RNN   OUTP  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ stacked pair
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cw_evalb  EVALB VSS 2f    $ gate line to tail and resets
-Cw_tail   TAIL  VSS 2f    $ tail strap
-Cw_da     DA    VSS 1f    $ integrating node
-Cw_db     DB    VSS 1f    $ integrating node
-Cw_ln     LN    VSS 1f    $ latch node
-Cw_lp     LP    VSS 1f    $ latch node
-Cw_setb   SETB  VSS 0.5f  $ buffer to latch
-Cw_rstb   RSTB  VSS 0.5f  $ buffer to latch
-Cw_outp   OUTP  VSS 1f    $ output route
-Cw_outn   OUTN  VSS 1f    $ output route
 
 .ends comparator

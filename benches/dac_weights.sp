@@ -99,6 +99,29 @@ Raon           amp_cm      AON     2k
 Ccmfb          CMFB        0       50f
 
 * ----------------------------------------------------------------------------
+* Top-plate load of a DAC alone
+* ----------------------------------------------------------------------------
+
+* A second DAC holds every bottom plate on its references while 100 fC is
+* put on each floating top plate in turn, and a lone unit takes 1 fC. The
+* top plates' load beyond their 64 units is the load of the drawn wiring,
+* given in percent of the units.
+Vprobe_refp    probe_refp  0       1.0
+Vprobe_refn    probe_refn  0       0.2
+Vprobe_cm      probe_cm    0       0.54
+Xprobe VDD 0 probe_refp probe_refn probe_xp probe_xn
++ probe_bpp0 probe_bpp1 probe_bpp2 probe_bpp3 probe_bpp4 probe_bpp5 probe_bpp6
++ probe_bpn0 probe_bpn1 probe_bpn2 probe_bpn3 probe_bpn4 probe_bpn5 probe_bpn6
++ probe_cm probe_cm 0 0 0 0 0 0 0 0 0 cdac
+Rprobe_xp      probe_xp    probe_cm  1e12
+Rprobe_xn      probe_xn    probe_cm  1e12
+Iprobe_xp      0           probe_xp  pulse(0 1u 200n 1n 1n 100n 1)
+Iprobe_xn      0           probe_xn  pulse(0 1u 450n 1n 1n 100n 1)
+Xprobe_unit    probe_unit  0         cap_cmim w=5u l=5u
+Rprobe_unit    probe_unit  0         1e12
+Iprobe_unit    0           probe_unit pulse(0 10n 700n 1n 1n 100n 1)
+
+* ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
 
@@ -107,7 +130,7 @@ Ccmfb          CMFB        0       50f
 * (64 units on p, 63 on n, whose spare never moves), and a bit's weight is
 * the mean of its two sides. One unit is 16 LSB of the 10-bit code.
 .control
-save v(xp) v(xn) v(vrefp) v(vrefn)
+save v(xp) v(xn) v(vrefp) v(vrefn) v(probe_xp) v(probe_xn) v(probe_unit)
 tran 20p 950n 0 0.5n
 let first = 100n
 let pitch = 120n
@@ -158,6 +181,50 @@ echo "weight_b5 = $&weight_b5"
 echo "weight_spare = $&weight_spare"
 echo "unit_step_mv = $&unit_step_mv"
 echo "weight_error_lsb = $&weight_error_lsb"
+
+* Weight errors of each bit. Only the nominal run, without mismatch, gives
+* the error of the drawn array before mismatch.
+let bit_error = 16 * (weights - ideal)
+let weight_error_b0_lsb = bit_error[0]
+let weight_error_b1_lsb = bit_error[1]
+let weight_error_b2_lsb = bit_error[2]
+let weight_error_b3_lsb = bit_error[3]
+let weight_error_b4_lsb = bit_error[4]
+let weight_error_b5_lsb = bit_error[5]
+let weight_error_spare_lsb = bit_error[6]
+let weight_error_nominal_lsb = vecmax(abs(bit_error))
+echo "weight_error_b0_lsb = $&weight_error_b0_lsb"
+echo "weight_error_b1_lsb = $&weight_error_b1_lsb"
+echo "weight_error_b2_lsb = $&weight_error_b2_lsb"
+echo "weight_error_b3_lsb = $&weight_error_b3_lsb"
+echo "weight_error_b4_lsb = $&weight_error_b4_lsb"
+echo "weight_error_b5_lsb = $&weight_error_b5_lsb"
+echo "weight_error_spare_lsb = $&weight_error_spare_lsb"
+echo "weight_error_nominal_lsb = $&weight_error_nominal_lsb"
+
+* top-plate load beyond the units
+meas tran probe_p_before find v(probe_xp) at=195n
+meas tran probe_p_after  find v(probe_xp) at=320n
+meas tran probe_n_before find v(probe_xn) at=445n
+meas tran probe_n_after  find v(probe_xn) at=570n
+meas tran probe_u_before find v(probe_unit) at=695n
+meas tran probe_u_after  find v(probe_unit) at=820n
+let c_xp = 100e-15 / (probe_p_after - probe_p_before)
+let c_xn = 100e-15 / (probe_n_after - probe_n_before)
+let c_unit = 1e-15 / (probe_u_after - probe_u_before)
+let x_parasitic_p_pct = 100 * (c_xp / (64 * c_unit) - 1)
+let x_parasitic_n_pct = 100 * (c_xn / (64 * c_unit) - 1)
+let both = vector(2)
+let both[0] = x_parasitic_p_pct
+let both[1] = x_parasitic_n_pct
+let x_parasitic_pct = vecmax(both)
+let x_parasitic_mismatch_pct = 100 * abs(c_xp - c_xn) / (64 * c_unit)
+let unit_ff = 1e15 * c_unit
+echo "unit_ff = $&unit_ff"
+echo "x_parasitic_p_pct = $&x_parasitic_p_pct"
+echo "x_parasitic_n_pct = $&x_parasitic_n_pct"
+echo "x_parasitic_pct = $&x_parasitic_pct"
+echo "x_parasitic_mismatch_pct = $&x_parasitic_mismatch_pct"
 
 * reference levels under the IP's DC load, for the model
 meas tran vrefp_v find v(vrefp) at=95n

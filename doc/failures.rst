@@ -245,3 +245,76 @@ typical corner, unless the entry names another corner or an extracted layout.
    LVS refused both schematics. Cause: the estimated wire loads are ideal
    capacitors, which a drawn cell must not keep. Fix: the estimates were removed
    from the two drawn cells, whose extraction now carries the wiring.
+
+6.6 Comparator offset of the first extraction
+   The first drawn comparator sat at the -32 mV end of the offset search on its
+   nominal extraction. Cause: the EVALB track ran beside LN in the latch channel
+   (5.2 fF to LN against 0.75 fF to LP). Fix: every differential pair of tracks
+   between grounded shields, with mirrored spines.
+
+6.7 Comparator offset from an unmirrored right half
+   The second drawing gave -9.4 mV. Cause: the clock and EVALB tracks crossed only
+   the left half's spines, and the devices were not mirrored. Fix: the right half is
+   drawn as the mirror image of the left, each shared net symmetric about the
+   centre line, and the latch buffers away from the clock gating.
+
+6.8 Comparator hysteresis from the latch outputs
+   The extraction showed 5.8 mV of offset that followed the last decision. Cause:
+   the rises of the buffer and SR latch outputs ran beside the LN and LP gate rises.
+   Fix: LN and LP on the lowest tracks with ties beside the clock group, and the
+   buffers in the latch rows.
+
+6.9 Residual comparator offset from unequal neighbours
+   Offsets of about 1 mV, then 266 and 140 uV, remained. Cause: the rises of the
+   upper net of each pair were longer, the gap before a piece depended on its own
+   kind only, and in the common-centroid input row the mirror kept INP beside TAIL
+   on one side only. Fix: the lower net of each pair is carried up to its partner's
+   track, gaps depend on both neighbours, and the input row has turned outer units
+   and a centre dummy. The nominal extraction is now within 0.125 mV (the search's
+   resolution) at the five corners.
+
+6.10 Comparator decision slowed by wiring
+   The extracted comparator took about 12 ns for 400 uV at ss_hot, against the
+   12.5 ns half period. Cause: about 33 fF of wiring on LN and LP each. Fix: the
+   buffers moved into the latch rows and the joint-span tracks are kept to the
+   input row. It now resolves 100 uV in 11.0 ns at ss_hot (6.1 ns on the
+   schematic), which is still above the plan's 10 ns and is listed as open.
+
+6.11 Phase logic drains under the Metal1 area rule
+   The phase logic's 0.3 um drain strips with their Via1 pads were under the
+   0.09 um2 Metal1 minimum. Fix: a wider Metal1 pad at each drain.
+
+6.12 Floating PMOS well in the phase logic
+   LVS found an untied well island. Cause: the row's wells were split wherever a
+   column's NMOS part was wider. Fix: one NWell over the whole PMOS row.
+
+6.13 Narrow fingers of the sampling switch
+   The kit draws 0.3 um contact ends for 0.15 and 0.2 um fingers, so the piece's
+   gate bar broke Cnt.f, Gat.d and M1.b and its source bar missed the raised strips,
+   which left the switch sources open in LVS. Fix: a narrow-finger variant that
+   raises the gate bar and extends the source.
+
+6.14 Well and buried-layer rules in the sampling switch
+   The deck reported NBL.a (nBuLay slivers beside 1 um ntaps next to a wide PMOS
+   row) and NW.f (a ptap 0.12 um from a neighbouring ntap's well). Fix: ties as tall
+   as their row, and 1 um between ties of opposite kinds.
+
+6.15 Isolated p-well marker
+   The kit's isolbox PCell always draws its Recog.diode marker, since its
+   'nil' diode option is a string and counts as set. Fix: the marker is deleted
+   from the placed copy, the ring and nBuLay sit on VDD, and a ptap on the
+   bottom-plate net beside each isolated NMOS ties the well, so LVS matches with
+   the bulk on boot_bottom_p and boot_bottom_n. The well's two junction diodes are
+   in neither the schematic nor the extraction.
+
+6.16 Bootstrap gates unequal in the first switch floorplan
+   The bootstrap generators stood about 90 um from their switches, and the track
+   order left gate_p and gate_n at 79 and 109 fF. Fix: the generators beside their
+   switches with the boot capacitors outermost, and alternating p and n tracks,
+   which left 76.4 and 77.2 fF.
+
+6.17 Switch waiver lost on the extraction
+   switch_soa printed no violation count on the extracted switch. Cause: the waiver
+   picked the main switches by instance name, and the extraction renames devices.
+   Fix: benches/soa_post.py finds the switches by their nets (an NMOS that joins
+   VINP or VINN to a bottom-plate line under gate_p or gate_n).

@@ -20,14 +20,16 @@ UNITS = [(5, 32), (4, 16), (3, 8), (2, 4), (1, 2), (0, 1), (6, 1)]
 # wide, so that its n plate floats about 70 ps and its rise takes hold
 # about 50 ps before bit 4's fall at ff_cold. Its NOR pull-down and NAND
 # pull-down grow with their loads, so that the releases and both MSB takes
-# at the start of a search keep their timing.
+# at the start of a search keep their timing. Those figures are from the
+# schematic at half these widths. Every tier was doubled once the drawn
+# layout put 25 to 55 fF of route on each gate net.
 TIERS = {
-    'large':  dict(nand_p='1u',    nand_n='0.6u',  nor_n='0.5u',  nor_p='3u',
-                   down_n='0.6u',  down_p='0.3u',  up_p='0.6u',   up_n='2.4u'),
-    'medium': dict(nand_p='0.3u',  nand_n='0.3u',  nor_n='0.2u',  nor_p='0.45u',
-                   down_n='0.2u',  down_p='0.3u',  up_p='0.3u',   up_n='0.3u'),
-    'small':  dict(nand_p='0.15u', nand_n='0.3u',  nor_n='0.15u', nor_p='0.3u',
-                   down_n='0.15u', down_p='0.3u',  up_p='0.15u',  up_n='0.3u'),
+    'large':  dict(nand_p='2u',    nand_n='1.2u',  nor_n='1u',    nor_p='6u',
+                   down_n='1.2u',  down_p='0.6u',  up_p='1.2u',   up_n='4.8u'),
+    'medium': dict(nand_p='0.6u',  nand_n='0.6u',  nor_n='0.4u',  nor_p='0.9u',
+                   down_n='0.4u',  down_p='0.6u',  up_p='0.6u',   up_n='0.6u'),
+    'small':  dict(nand_p='0.3u',  nand_n='0.6u',  nor_n='0.3u',  nor_p='0.6u',
+                   down_n='0.3u',  down_p='0.6u',  up_p='0.3u',   up_n='0.6u'),
 }
 TIER_OF = {5: 'large', 4: 'medium'}
 
@@ -53,9 +55,6 @@ def mos(name, d, g, s, b, kind, w, note='', l='0.13u'):
         text += f'  $ {note}'
     out(text)
 
-def cap(name, a, b, value, note):
-    out(f'{name:<24}{a:<19}{b:<19}{value:<7}$ {note}')
-
 def rule(title):
     out('* ' + '-' * 76)
     out('* ' + title)
@@ -74,29 +73,15 @@ out()
 
 # ---------------------------------------------------------------- array
 rule('Capacitor array')
-out('* one instance per unit, so that every unit draws its own mismatch')
+out('* One instance per unit, so that every unit draws its own mismatch. The')
+out('* wiring and the plate fringe come from the extraction of the drawn array.')
 out()
 for side, top in (('p', 'XP'), ('n', 'XN')):
     for bit, units in UNITS:
         for k in range(1, units + 1):
             name = f'Xunit_{side}{bit}_{k}'
-            out(f'{name:<24}{top:<19}{"BP" + side.upper() + str(bit):<19}cap_cmim w=5u l=5u')
+            out(f'{name:<24}{top:<19}{"BP" + side.upper() + str(bit):<19}cap_cmim w=5u l=5u  $ same unit as C_F')
     out()
-cap('Cw_XP', 'XP', 'VSS', '20f', 'top-plate wiring over the array')
-cap('Cw_XN', 'XN', 'VSS', '20f', 'top-plate wiring over the array')
-for side in 'PN':
-    for bit, units in UNITS:
-        cap(f'Cw_BP{side}{bit}', f'BP{side}{bit}', 'VSS', f'{units}f', 'bottom-plate wiring, 1 fF per unit')
-out()
-
-# The drawn 5 um unit extracts 0.41 fF from plate to plate beyond the device
-# itself, from its own TopMetal1 edge over the Metal5 margin. C_F is drawn and
-# carries it, so the DAC's units carry the same estimate to keep the ratio.
-for side, top in (('P', 'XP'), ('N', 'XN')):
-    for bit, units in UNITS:
-        cap(f'Cf_{side}{bit}', top, f'BP{side}{bit}', f'{0.41 * units:g}f',
-            'plate-to-plate fringe, 0.41 fF per unit')
-out()
 
 # ---------------------------------------------------------------- enable
 rule('Driver enable')
@@ -111,17 +96,15 @@ mos('Xdrive_allowed_n1', 'drive_allowed', 'TRACK', 'VSS', 'VSS', 'nm', '0.3u', '
 mos('Xdrive_allowed_n2', 'drive_allowed', 'RESAMPLE', 'VSS', 'VSS', 'nm', '0.3u', 'NOR2, drives the busy_late inverter')
 mos('Xbusy_late_p', 'busy_late', 'drive_allowed', 'VDD', 'VDD', 'pm', '0.6u', 'rises in 0.2 ns')
 mos('Xbusy_late_n', 'busy_late', 'drive_allowed', 'VSS', 'VSS', 'nm', '0.15u', 'slow fall sets the 1.1 ns')
-out(f'{"Xbusy_late_load":<24}{"busy_late":<19}{"VSS":<19}cap_cmim w=6u l=6u  $ 54 fF delay load')
-mos('Xenable_p1', 'enable_s1', 'busy_late', 'VDD', 'VDD', 'pm', '1.5u', 'NOR3 stack, 0.2 ns rise')
-mos('Xenable_p2', 'enable_s2', 'RESAMPLE', 'enable_s1', 'VDD', 'pm', '1.5u', 'NOR3 stack, 0.2 ns rise')
-mos('Xenable_p3', 'enable', 'TRACK', 'enable_s2', 'VDD', 'pm', '1.5u', 'NOR3 stack, 0.2 ns rise')
-mos('Xenable_n1', 'enable', 'TRACK', 'VSS', 'VSS', 'nm', '1u', 'fast release')
-mos('Xenable_n2', 'enable', 'RESAMPLE', 'VSS', 'VSS', 'nm', '1u', 'fast release')
+out(f'{"Xbusy_late_load":<24}{"busy_late":<19}{"VSS":<19}cap_cmim w=3u l=3u  $ 14 fF delay load, 40 fF more in its drawn route')
+mos('Xenable_p1', 'enable_s1', 'busy_late', 'VDD', 'VDD', 'pm', '6u', 'NOR3 stack, 0.5 ns rise into the drawn route')
+mos('Xenable_p2', 'enable_s2', 'RESAMPLE', 'enable_s1', 'VDD', 'pm', '6u', 'NOR3 stack, 0.5 ns rise into the drawn route')
+mos('Xenable_p3', 'enable', 'TRACK', 'enable_s2', 'VDD', 'pm', '6u', 'NOR3 stack, 0.5 ns rise into the drawn route')
+mos('Xenable_n1', 'enable', 'TRACK', 'VSS', 'VSS', 'nm', '3u', 'fast release of the drawn route')
+mos('Xenable_n2', 'enable', 'RESAMPLE', 'VSS', 'VSS', 'nm', '3u', 'fast release of the drawn route')
 mos('Xenable_n3', 'enable', 'busy_late', 'VSS', 'VSS', 'nm', '0.3u', 'backs up TRACK and RESAMPLE')
-mos('Xenable_b_p', 'enable_b', 'enable', 'VDD', 'VDD', 'pm', '1.5u', 'fast release')
-mos('Xenable_b_n', 'enable_b', 'enable', 'VSS', 'VSS', 'nm', '0.6u', 'take follows enable')
-cap('Cw_enable', 'enable', 'VSS', '10f', 'route along seven bits')
-cap('Cw_enable_b', 'enable_b', 'VSS', '10f', 'route along seven bits')
+mos('Xenable_b_p', 'enable_b', 'enable', 'VDD', 'VDD', 'pm', '5u', 'fast release of the drawn route')
+mos('Xenable_b_n', 'enable_b', 'enable', 'VSS', 'VSS', 'nm', '2u', 'take follows enable')
 out()
 
 # ---------------------------------------------------------------- resample timing
@@ -137,8 +120,6 @@ mos('Xresample_nbuf_p', 'resample_on', 'resample_delay', 'VDD', 'VDD', 'pm', '4u
 mos('Xresample_nbuf_n', 'resample_on', 'resample_delay', 'VSS', 'VSS', 'nm', '2u', 'opening edge')
 mos('Xresample_pbuf_p', 'resample_gate_p', 'resample_on', 'VDD', 'VDD', 'pm', '8u', 'drives 96u of PMOS gate')
 mos('Xresample_pbuf_n', 'resample_gate_p', 'resample_on', 'VSS', 'VSS', 'nm', '3u', 'closing edge')
-cap('Cw_resample_on', 'resample_on', 'VSS', '15f', 'route along fourteen gates')
-cap('Cw_resample_gate_p', 'resample_gate_p', 'VSS', '15f', 'route along fourteen gates')
 out()
 
 # ---------------------------------------------------------------- bits

@@ -43,7 +43,8 @@ MARGIN        = 0.03
 PALETTE       = 64
 TITLE_PIXELS  = 30
 COLOURS       = {"fast": "tab:blue", "slow": "tab:orange"}
-LAYOUT_CELLS  = ("residue_amp_core", "residue_amp_network")
+LAYOUT_CELLS  = ("residue_amp_core", "residue_amp_network", "residue_amp_phases", "cdac", "comparator",
+                 "sampling_switch")
 
 
 class PlotError(RuntimeError):
@@ -288,7 +289,7 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet plots of donestep_adc")
     parser.add_argument("--model", help="run folder holding model.codes and amp_char_fast.dat")
     parser.add_argument("--records", help="folder holding ramp_fast.codes and ramp_slow.codes")
-    parser.add_argument("--layout", help="folder holding the residue amplifier GDS files")
+    parser.add_argument("--layout", help="folder holding the drawn cells' GDS files")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "plots"), help="PNG folder")
     parser.add_argument("--cycles", type=int, default=2039, help="input cycles in model.codes")
     parser.add_argument("--rate", type=float, default=2e6, help="conversion rate, S/s")

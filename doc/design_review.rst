@@ -363,3 +363,85 @@ only the specification and the plan, and worked each case by arithmetic.
      - No limit ties the slow setting to a four-clock step. The README gives the
        step lengths of each phase in both settings.
      - README
+
+
+6 Review at the second landing and reading of the drawn-core plan
+=================================================================
+
+The landed tree was tried as a new user would and run whole on a clean clone. One
+reviewer then read the specification and the plan for the drawn core with its CPU
+budget, and worked each case by arithmetic; nothing was simulated in that reading,
+and figures marked as assumed are the reviewer's assumptions. Rows 40 to 42 come
+from the landing, rows 43 to 47 from the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - `make demo` on a fresh clone stopped because no layout had been drawn, and
+       it ran the four mismatch samples of adc_fast as well. `make crossings` lacked
+       the same dependency.
+     - serious
+     - demo and crossings depend on the layout, and demo runs one adc_fast at tt
+       without samples.
+     - `make demo` on a fresh clone with an empty HOME
+   * - 41
+     - The model's agreement sat at its 1 LSB limit at every corner, and at ss_cold
+       the model was low at three positive inputs that no bench holds and high at
+       a negative one.
+     - serious
+     - adc_fast and adc_slow print the signed mean of model less transistor codes
+       beside the agreement figure. The missing term is still open (section 10 of
+       the datasheet and signoff/pending).
+     - agreement_fast and agreement_slow, model_mean_difference_lsb beside
+   * - 42
+     - CI took 41.5 minutes and 298 CPU minutes before three more cells were drawn.
+     - moderate
+     - One adc_fast with the extracted DAC was timed first. The project's model
+       mismatch row runs at tt and ff_hot (the five-corner sweep is `make
+       model_corners`), and the cell configurations run beside the converter's.
+     - CI time and the README's CPU table
+   * - 43
+     - Capacitance from X to the amplifier outputs outside C_F adds to C_F. At the
+       extracted gain of 15.706 (ss_cold), 1.8 fF per side takes the gain to its
+       15.52 floor.
+     - serious
+     - At most 0.3 fF per side. The resample lines are shielded from X, and the
+       planned runs between cells are entered in spice/donestep_core.spice.
+     - residue_gain rows on the extracted DAC and network; dac_weights prints the
+       coupling
+   * - 44
+     - Three orders cross cells (top before bottom switches at the end of SAMPLE, X
+       leaving the amplifier before HOLD, top switch before the C_F reset in FINE)
+       while the bridges switch every phase at once. About 80 ps of route skew
+       (assumed) lets the reset lead and costs about 7% of the held output.
+     - serious
+     - Each order keeps 0.5 ns of margin, shown by a whole-converter run with each
+       cross-block phase line delayed by 0.5 ns in turn.
+     - `make skew`, recorded in doc/crossings.rst
+   * - 45
+     - Coupling from the comparator's held outputs to X leaves a charge that
+       depends on the last decision (0.5 fF is 0.34 LSB at ff_cold).
+     - moderate
+     - OUTP, OUTN and the decision lines at most 0.1 fF each to X.
+     - the extracted comparator's coupling, dac_weights and agreement rows
+   * - 46
+     - An analog configuration that lists only its own cell simulates the other
+       drawn cells bare, so the DAC could pass its gain row while the converter's
+       gain row fails.
+     - moderate
+     - Each analog configuration lists every drawn leaf cell its bench instantiates.
+     - each cell configuration's row
+   * - 47
+     - The 200 CPU-minute budget was already broken (298), and extraction adds more,
+       about 330 CPU minutes by estimate.
+     - moderate
+     - The timed extracted adc_fast sets the figure, and what does not fit is
+       recorded as missed.
+     - CI time, README CPU table, signoff/pending

@@ -23,12 +23,12 @@ SUPPLIES = {"VDD", "VSS"}
 # Placement: cell, lower left corner in um, mirrored about the x axis
 # ----------------------------------------------------------------------------
 PLACEMENT = {
-    "cdac":                (0.0,    0.0,    False),
-    "sampling_switch":     (0.0,   -20.0,   True),
-    "comparator":          (-60.0, -60.0,   False),
-    "residue_amp_network": (240.0,  0.0,    False),
-    "residue_amp_phases":  (240.0,  100.0,  False),
-    "residue_amp_core":    (360.0,  0.0,    False),
+    "cdac":                (0.0,     0.0,   False),
+    "sampling_switch":     (0.0,   -130.0,  True),
+    "residue_amp_core":    (-185.0,   0.0,  False),
+    "residue_amp_network": (-115.0, -110.0, True),
+    "residue_amp_phases":  (-115.0, -145.0, False),
+    "comparator":          (-171.0,  -90.0, False),
 }
 
 # cell port to core net, where they differ
@@ -39,6 +39,7 @@ NETS = {
 
 
 def read_cell(folder, name):
+    """The cell's box and, for each port, the box of the metal shape under its label."""
     path = Path(folder) / f"{name}.gds"
     if not path.exists():
         raise SystemExit(f"floorplan: there is no {path}; run make layout first")
@@ -47,37 +48,62 @@ def read_cell(folder, name):
     top = layout.top_cell()
     ports = {}
     for index in layout.layer_indexes():
-        if layout.get_info(index).datatype != LABEL_PURPOSE:
+        info = layout.get_info(index)
+        if info.datatype != LABEL_PURPOSE:
             continue
+        metal = layout.find_layer(info.layer, 0)
         for shape in top.shapes(index).each():
-            if shape.is_text():
-                ports.setdefault(shape.text.string, (shape.text.x * layout.dbu, shape.text.y * layout.dbu))
+            if not shape.is_text() or shape.text.string in ports:
+                continue
+            point = db.DPoint(shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+            box = db.DBox(point, point)
+            if metal is not None:
+                region = db.Region(top.begin_shapes_rec(metal))
+                touched = region.interacting(db.Region(db.Box(shape.text.x - 1, shape.text.y - 1,
+                                                              shape.text.x + 1, shape.text.y + 1)))
+                if not touched.is_empty():
+                    box = touched.bbox().to_dtype(layout.dbu)
+            ports[shape.text.string] = box
     return top.dbbox(), ports
 
 
 def place(folder):
+    """Boxes of the placed cells, and each net's pin boxes as (cell, x0, y0, x1, y1)."""
     boxes, pins = {}, {}
     for name, (x, y, mirrored) in PLACEMENT.items():
         box, ports = read_cell(folder, name)
         height = box.height()
+
         def moved(px, py):
-            return (x + px - box.left, y + (height - (py - box.bottom)) if mirrored else y + py - box.bottom)
+            return x + px - box.left, (y + height - (py - box.bottom)) if mirrored else y + py - box.bottom
+
         boxes[name] = (x, y, box.width(), height)
-        for port, (px, py) in ports.items():
+        for port, shape in ports.items():
             net = NETS.get(name, {}).get(port, port)
-            if net not in SUPPLIES:
-                pins.setdefault(net, []).append((name, *moved(px, py)))
+            if net in SUPPLIES:
+                continue
+            (ax, ay), (bx, by) = moved(shape.left, shape.bottom), moved(shape.right, shape.top)
+            pins.setdefault(net, []).append((name, min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)))
     return boxes, pins
 
 
+def reach(pin, x, y):
+    """The point of a pin's shape nearest to (x, y)."""
+    _, x0, y0, x1, y1 = pin
+    return min(max(x, x0), x1), min(max(y, y0), y1)
+
+
 def routes(pins):
-    """Nets that join two or more cells, with their half-perimeter length in um."""
+    """Nets that join two or more cells, with the half perimeter of their nearest pin points in um."""
     result = {}
-    for net, points in sorted(pins.items()):
-        if len({cell for cell, _, _ in points}) < 2:
+    for net, shapes in sorted(pins.items()):
+        if len({shape[0] for shape in shapes}) < 2:
             continue
-        xs = [x for _, x, _ in points]
-        ys = [y for _, _, y in points]
+        centre_x = sum((shape[1] + shape[3]) / 2 for shape in shapes) / len(shapes)
+        centre_y = sum((shape[2] + shape[4]) / 2 for shape in shapes) / len(shapes)
+        points = [reach(shape, centre_x, centre_y) for shape in shapes]
+        xs = [x for x, _ in points]
+        ys = [y for _, y in points]
         result[net] = (max(xs) - min(xs)) + (max(ys) - min(ys))
     return result
 
@@ -94,7 +120,12 @@ def plot(boxes, pins, lengths, path):
         axes.text(x + width / 2, y + height / 2, name.replace("residue_amp_", "amp "), ha="center",
                   va="center", fontsize=8)
     for net, colour in (("XP", "tab:red"), ("XN", "tab:blue"), ("AOP", "tab:orange"), ("AON", "tab:green")):
-        points = [(x, y) for _, x, y in pins.get(net, [])]
+        shapes = pins.get(net, [])
+        if not shapes:
+            continue
+        centre_x = sum((shape[1] + shape[3]) / 2 for shape in shapes) / len(shapes)
+        centre_y = sum((shape[2] + shape[4]) / 2 for shape in shapes) / len(shapes)
+        points = [reach(shape, centre_x, centre_y) for shape in shapes]
         if len(points) > 1:
             axes.plot([x for x, _ in points], [y for _, y in points], "o-", color=colour, markersize=3,
                       linewidth=0.8, label=f"{net} {lengths.get(net, 0):.0f} um")
@@ -119,7 +150,7 @@ def main():
     lengths = routes(pins)
     print(f"{'net':<10} {'route um':>9} {'load fF':>8}  cells")
     for net, length in lengths.items():
-        cells = sorted({cell for cell, _, _ in pins[net]})
+        cells = sorted({shape[0] for shape in pins[net]})
         print(f"{net:<10} {length:9.1f} {length * FF_PER_UM:8.1f}  {' '.join(cells)}")
     if args.plot:
         plot(boxes, pins, lengths, args.plot)

@@ -266,11 +266,14 @@ def fingers_for(width):
 
 
 def bit_order(device):
-    """Bit of a driver device from the nets it touches; the shared timing goes first."""
+    """Bit of a driver device from the nets it touches; the shared timing goes first.
+
+    The stack devices on a code input touch only their bit's inner node, which
+    must keep them in the bit's slice and off the shared channels."""
     for net in device.nodes:
-        match = re.search(r"(?:gate|sense)_[pn](\d)$|^BP[PN](\d)$", net)
+        match = re.search(r"(?:gate|sense)_[pn](\d)$|^BP[PN](\d)$|_p(\d)_s\d$", net)
         if match:
-            return (int(match[1] or match[2]), device.name)
+            return (int(match[1] or match[2] or match[3]), device.name)
     return (-1, device.name)
 
 

@@ -22,24 +22,31 @@ UNITS = [(5, 32), (4, 16), (3, 8), (2, 4), (1, 2), (0, 1), (6, 1)]
 # pull-down grow with their loads, so that the releases and both MSB takes
 # at the start of a search keep their timing. Those figures are from the
 # schematic at half these widths. Every tier was doubled once the drawn
-# layout put 25 to 55 fF of route on each gate net.
+# layout put 25 to 55 fF of route on each gate net, and the medium and small
+# tiers were doubled again for the wider drivers below the MSB and for 12 ns
+# settling at ss_cold.
 TIERS = {
     'large':  dict(nand_p='2u',    nand_n='1.2u',  nor_n='1u',    nor_p='6u',
                    down_n='1.2u',  down_p='0.6u',  up_p='1.2u',   up_n='4.8u'),
-    'medium': dict(nand_p='0.6u',  nand_n='0.6u',  nor_n='0.4u',  nor_p='0.9u',
-                   down_n='0.4u',  down_p='0.6u',  up_p='0.6u',   up_n='0.6u'),
-    'small':  dict(nand_p='0.3u',  nand_n='0.6u',  nor_n='0.3u',  nor_p='0.6u',
-                   down_n='0.3u',  down_p='0.6u',  up_p='0.3u',   up_n='0.6u'),
+    'medium': dict(nand_p='1.2u',  nand_n='1.2u',  nor_n='0.8u',  nor_p='1.8u',
+                   down_n='0.8u',  down_p='1.2u',  up_p='1.2u',   up_n='1.2u'),
+    'small':  dict(nand_p='0.6u',  nand_n='1.2u',  nor_n='0.6u',  nor_p='1.2u',
+                   down_n='0.6u',  down_p='1.2u',  up_p='0.6u',   up_n='1.2u'),
 }
 TIER_OF = {5: 'large', 4: 'medium'}
 
-# drivers 0.25u PMOS and 0.1u NMOS per unit, resample gates 0.375u and 0.75u
+# Drivers 0.25u PMOS and 0.1u NMOS per unit, resample gates 0.375u and 0.75u.
+# Below the MSB the plate route carries 100 to 250 fF, as much as 3 to 7 units,
+# so those drivers are sized for ROUTE_UNITS more than their own.
+ROUTE_UNITS = 4
+
 def um(x):
     s = f'{x:.3f}'.rstrip('0').rstrip('.')
     return s + 'u'
 
-def driver_p(units): return um(max(0.3, 0.25 * units))
-def driver_n(units): return um(max(0.15, 0.1 * units))
+def loaded(units):   return units if units >= 32 else units + ROUTE_UNITS
+def driver_p(units): return um(0.25 * loaded(units))
+def driver_n(units): return um(0.1 * loaded(units))
 def gate_n(units):   return um(0.375 * units)
 def gate_p(units):   return um(0.75 * units)
 
@@ -96,15 +103,15 @@ mos('Xdrive_allowed_n1', 'drive_allowed', 'TRACK', 'VSS', 'VSS', 'nm', '0.3u', '
 mos('Xdrive_allowed_n2', 'drive_allowed', 'RESAMPLE', 'VSS', 'VSS', 'nm', '0.3u', 'NOR2, drives the busy_late inverter')
 mos('Xbusy_late_p', 'busy_late', 'drive_allowed', 'VDD', 'VDD', 'pm', '0.6u', 'rises in 0.2 ns')
 mos('Xbusy_late_n', 'busy_late', 'drive_allowed', 'VSS', 'VSS', 'nm', '0.15u', 'slow fall sets the 1.1 ns')
-out(f'{"Xbusy_late_load":<24}{"busy_late":<19}{"VSS":<19}cap_cmim w=3u l=3u  $ 14 fF delay load, 40 fF more in its drawn route')
-mos('Xenable_p1', 'enable_s1', 'busy_late', 'VDD', 'VDD', 'pm', '6u', 'NOR3 stack, 0.5 ns rise into the drawn route')
-mos('Xenable_p2', 'enable_s2', 'RESAMPLE', 'enable_s1', 'VDD', 'pm', '6u', 'NOR3 stack, 0.5 ns rise into the drawn route')
-mos('Xenable_p3', 'enable', 'TRACK', 'enable_s2', 'VDD', 'pm', '6u', 'NOR3 stack, 0.5 ns rise into the drawn route')
+out(f'{"Xbusy_late_load":<24}{"busy_late":<19}{"VSS":<19}cap_cmim w=3u l=3u  $ 14 fF delay load, 30 fF more in its drawn route')
+mos('Xenable_p1', 'enable_s1', 'busy_late', 'VDD', 'VDD', 'pm', '10u', 'NOR3 stack, drives 290 fF of route and gates')
+mos('Xenable_p2', 'enable_s2', 'RESAMPLE', 'enable_s1', 'VDD', 'pm', '10u', 'NOR3 stack, drives 290 fF of route and gates')
+mos('Xenable_p3', 'enable', 'TRACK', 'enable_s2', 'VDD', 'pm', '10u', 'NOR3 stack, drives 290 fF of route and gates')
 mos('Xenable_n1', 'enable', 'TRACK', 'VSS', 'VSS', 'nm', '3u', 'fast release of the drawn route')
 mos('Xenable_n2', 'enable', 'RESAMPLE', 'VSS', 'VSS', 'nm', '3u', 'fast release of the drawn route')
 mos('Xenable_n3', 'enable', 'busy_late', 'VSS', 'VSS', 'nm', '0.3u', 'backs up TRACK and RESAMPLE')
 mos('Xenable_b_p', 'enable_b', 'enable', 'VDD', 'VDD', 'pm', '5u', 'fast release of the drawn route')
-mos('Xenable_b_n', 'enable_b', 'enable', 'VSS', 'VSS', 'nm', '2u', 'take follows enable')
+mos('Xenable_b_n', 'enable_b', 'enable', 'VSS', 'VSS', 'nm', '6u', 'take follows enable into 240 fF')
 out()
 
 # ---------------------------------------------------------------- resample timing
@@ -131,8 +138,9 @@ out('* the p side, so a driver takes hold only after its partner on the same')
 out('* plate has let go, on both sides. The enable inputs sit next to the stack')
 out('* outputs, because an inner node that they isolate is kicked past the rails')
 out('* by their edge.')
-out('* Drivers 0.25u PMOS and 0.1u NMOS per unit (200 ohm for the MSB), resample')
-out('* gates 0.375u and 0.75u per unit (360 ohm at 0.54 V for the MSB). Gate sizes')
+out('* Drivers 0.25u PMOS and 0.1u NMOS per unit (200 ohm for the MSB), with four')
+out('* units more below the MSB for the plate route, resample gates 0.375u and 0.75u')
+out('* per unit (360 ohm at 0.54 V for the MSB). Gate sizes')
 out('* step with the load, for bit 5, bit 4 and the rest. Releases are held to')
 out('* 0.1 to 0.2 ns rather than made as fast as possible, because a faster one')
 out('* leaves more channel charge on the floating plate and kicks X further.')
@@ -183,8 +191,9 @@ for bit, units in UNITS:
         gate_n_note = '0.375 um per unit, 360 ohm for the MSB'
         gate_p_note = '0.75 um per unit, 360 ohm for the MSB'
     else:
-        up_note = 'driver, 0.3 um floor for one unit' if units == 1 else 'driver, 0.25 um per unit'
-        down_note = 'driver, 0.15 um minimum width' if units == 1 else 'driver, 0.1 um per unit'
+        route = '' if units >= 32 else f' and {ROUTE_UNITS} units for the route'
+        up_note = f'driver, 0.25 um per unit{route}'
+        down_note = f'driver, 0.1 um per unit{route}'
         gate_n_note, gate_p_note = 'resample gate, 0.375 um per unit', 'resample gate, 0.75 um per unit'
     mos(f'Xup_p{bit}', f'BPP{bit}', up_p, 'VREFP', 'VDD', 'pm', driver_p(units), up_note)
     mos(f'Xdown_p{bit}', f'BPP{bit}', down_p, 'VREFN', 'VSS', 'nm', driver_n(units), down_note)

@@ -28,25 +28,33 @@ VINP, VINN --> sampling_switch --BPP/BPN[6:0]--> cdac (2 x 64 Cu) <--AOP/AON--+
                               CLK, RST_N, FAST --> donestep_seq --> DOUT[9:0], VALID
 ```
 
-The analog top spice/donestep_core.spice wires the leaf blocks. The residue
-amplifier is three leaf cells under the parent spice/residue_amp.spice: the core,
-the network of C_F and switches, and the phase logic. The core and the network are
-drawn by layout/draw_residue_amp.py, and every bench simulates their extraction.
-The sequencer rtl/donestep_seq.sv is the only logic.
+The analog top spice/donestep_core.spice wires the leaf blocks and carries the
+estimated loads of the routes between them. The residue amplifier is three leaf
+cells under the parent spice/residue_amp.spice: the core, the network of C_F and
+switches, and the phase logic. Every analog leaf cell is drawn by a klayout.db
+script in layout/, and every bench simulates the extraction of each drawn cell it
+instantiates. The sequencer rtl/donestep_seq.sv is the only logic.
 
 Table 1 lists the files of each block.
 
-| Block | Netlist | Benches |
-|---|---|---|
-| Bootstrapped sampling switch, VTOP divider | spice/sampling_switch.spice | switch_soa, dac_step, x_hold |
-| Binary DAC, drivers, resample gates | spice/cdac.spice (written by tools/cdac_netlist.py) | dac_step, dac_weights, residue, x_hold |
-| StrongARM comparator with SR latch | spice/comparator.spice | comp_noise, comp_offset, comp_speed |
-| Residue amplifier core: gain-boosted folded cascode and bias (drawn) | spice/residue_amp_core.spice | amp_loop, amp_swing, residue |
-| C_F, join, reset and CMFB switches and capacitors (drawn) | spice/residue_amp_network.spice | amp_loop, residue, x_hold |
-| Phase logic of the amplifier switches | spice/residue_amp_phases.spice | amp_loop, residue |
-| Sequencer | rtl/donestep_seq.sv | logic_bench, logic_reset, flow |
-| Whole converter | spice/donestep_core.spice, benches/converter_rig.inc | adc_fast, adc_slow, adc_fast4, adc_sine, startup |
-| Real-number model of the analog core | model/donestep_model.sv, donestep/characterise.py | model, adc_fast, adc_slow, logic_bench, model_records |
+| Block | Netlist | Layout | Benches |
+|---|---|---|---|
+| Bootstrapped sampling switch, VTOP divider | spice/sampling_switch.spice | layout/draw_sampling_switch.py | switch_soa, dac_step, x_hold, adc_sine |
+| Binary DAC, drivers, resample gates | spice/cdac.spice (written by tools/cdac_netlist.py) | layout/draw_cdac.py | dac_step, dac_weights, residue, x_hold |
+| StrongARM comparator with SR latch | spice/comparator.spice | layout/draw_comparator.py | comp_noise, comp_offset, comp_speed |
+| Residue amplifier core: gain-boosted folded cascode and bias | spice/residue_amp_core.spice | layout/draw_residue_amp.py | amp_loop, amp_swing, residue |
+| C_F, join, reset and CMFB switches and capacitors | spice/residue_amp_network.spice | layout/draw_residue_amp.py | amp_loop, residue, x_hold |
+| Phase logic of the amplifier switches | spice/residue_amp_phases.spice | layout/draw_residue_amp_phases.py | amp_loop, residue |
+| Sequencer | rtl/donestep_seq.sv | OpenROAD flow | logic_bench, logic_reset, flow |
+| Whole converter | spice/donestep_core.spice, benches/converter_rig.inc | | adc_fast, adc_slow, adc_fast4, adc_sine, startup |
+| Real-number model of the analog core | model/donestep_model.sv, donestep/characterise.py | | model, adc_fast, adc_slow, logic_bench, model_records |
+
+The floorplan below places the drawn cells as tools/floorplan.py does. The
+routes between the cells are estimated from it at 0.2 fF/um and entered in
+spice/donestep_core.spice and spice/residue_amp.spice. X runs between grounded
+shields, so no coupling to another net is entered.
+
+![Floorplan of the drawn cells](doc/plots/floorplan.png)
 
 ## 2 Timing
 
@@ -138,18 +146,25 @@ of the end codes. The drawn amplifier core is 170.98 by 223.72 um and the networ
 
 ## 5 Commands
 
-`make test` is what CI runs: it draws the layout, builds the sequencer for the
-co-simulated benches, runs the measurement tests with pytest, runs `signoff run` on
-every configuration in signoff/, and prints signoff/pending. `.ci/run` installs what
-the project needs and calls `make test`. `make layout` draws the amplifier's core
-and network into build/layout; the GDS is never committed. `make demo` runs adc_fast
-at the typical corner. Two longer runs are outside CI and their results are recorded
-in doc/: `make crossings` runs the block benches at thirteen crossing corners
-(doc/crossings.rst), and `make records` runs the model's DNL, INL and SNDR against
-input frequency in both settings (doc/datasheet.rst). `python3 tools/plots.py`
-makes the datasheet's plots from run folders, `python3 tools/bench_cpu.py` the CPU
-table below, and `python3 tools/characteristics.py` the datasheet's table of
-characteristics.
+`make test` is what CI runs: it draws every analog cell, builds the sequencer for
+the co-simulated benches, runs the measurement tests with pytest, runs `signoff
+run` on every configuration in signoff/, and prints signoff/pending. The
+configurations of the drawn cells run one after another on two cores beside the
+converter's on six. `.ci/run` installs what the project needs and calls `make
+test`. `make layout` draws every analog leaf cell into build/layout; the GDS is
+never committed. `make demo` draws the cells and runs adc_fast at the typical
+corner without mismatch samples.
+
+Four longer runs are outside CI, and their results are recorded in doc/. `make
+crossings` runs the block benches at thirteen crossing corners
+(doc/crossings.rst). `make skew` runs adc_fast at tt with each phase line between
+cells delayed by 0.5 ns in turn (doc/crossings.rst). `make model_corners` runs the
+model's eight mismatch samples at all five corners, and `make records` runs the
+model's DNL, INL and SNDR against input frequency in both settings
+(doc/datasheet.rst). `python3 tools/plots.py` makes the datasheet's plots from run
+folders, `python3 tools/floorplan.py` the floorplan and its route lengths,
+`python3 tools/bench_cpu.py` the CPU table below, and `python3
+tools/characteristics.py` the datasheet's table of characteristics.
 
 ## 6 Tools
 
@@ -162,7 +177,7 @@ The project needs the following tools on the machine.
 | Icarus Verilog | the sequencer's co-simulation image, the logic benches and the model |
 | OpenROAD flow scripts with the ihp-sg13g2 platform, OpenSTA | the sequencer's flow and timing |
 | IHP SG13G2 PDK under PDK_ROOT | device models and the layout's PCells and decks |
-| Python 3 with NumPy, pytest, matplotlib and the klayout module | measurement code and its tests, the layout script, the plots |
+| Python 3 with NumPy, pytest, matplotlib and the klayout module | measurement code and its tests, the layout scripts, the floorplan, the plots |
 
 ## 7 CPU time
 

@@ -10,6 +10,7 @@
 .include spice/residue_amp_phases.spice
 .include spice/residue_amp_network.spice
 .include spice/residue_amp.spice
+.include spice/donestep_routes.spice
 .include spice/donestep_core.spice
 .include benches/converter_rig.inc
 

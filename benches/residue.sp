@@ -9,6 +9,7 @@ residue: residue gain and settling of the DAC and residue amplifier
 .include spice/residue_amp_phases.spice
 .include spice/residue_amp_network.spice
 .include spice/residue_amp.spice
+.include spice/donestep_routes.spice
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 
 * The 1 Tohm shunt lets the operating point of the sampling switch converge
@@ -86,6 +87,11 @@ Xdac VDD 0 VREFP VREFN XP XN
 + AOP AON TRACK RESAMPLE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 SHIFT cdac
 
 Xamp VDDA 0 IBIAS FAST XP XN AOP AON VREFP VREFN VTOP AMPLIFY HOLD residue_amp
+
+* routes between the cells
+Xroutes 0 XP XN AOP AON VTOP VREFP VREFN TRACK RESAMPLE
++ BPP0 BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPN0 BPN1 BPN2 BPN3 BPN4 BPN5 BPN6
++ donestep_routes
 
 * comparator input pair as a stand-in load
 Xkp1     VDD      XP       VDD      VDD      sg13_lv_pmos w=8u l=0.13u

@@ -52,4 +52,9 @@ Xcomparator VDD VSS XN XP CLK EN CMP CMPN comparator
 * residue amplifier
 Xamp VDD VSS IBIAS FAST_Q XP XN AOP AON VREFP VREFN VTOP amplify_amp hold_amp residue_amp
 
+* routes between the cells
+Xroutes VSS XP XN AOP AON VTOP VREFP VREFN TRACK RESAMPLE
++ BPP0 BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPN0 BPN1 BPN2 BPN3 BPN4 BPN5 BPN6
++ donestep_routes
+
 .ends donestep_core

@@ -316,12 +316,94 @@ so the records show the converter's static errors and the comparator's noise.
 8 Layout
 ========
 
-The residue amplifier's core and network are drawn by layout/draw_residue_amp.py
-with klayout.db. The core measures 170.98 by 223.72 um and the network 107.40 by
-93.78 um. Both pass the kit's DRC deck with zero errors and match their schematics
-in LVS. The input pair is a common centroid with dummies, the fold sinks, the CMFB
-devices and the loads are interdigitated, and C_F is one array of eight units with
-the two sides interleaved inside a ring of dummy units.
+Every analog leaf cell is drawn by a klayout.db script in layout/ on the kit's
+PCells, with sizes read from the cell's schematic at every run, and shares the
+pieces of layout/pieces.py. `make layout` writes the GDS into build/layout. Each
+cell passes the kit's DRC deck with zero errors, matches its schematic in LVS, and
+is simulated as its capacitance-only extraction in every bench that instantiates
+it. Table 6a gives the cells, their sizes and the matching that each is drawn for.
+
+.. list-table:: Table 6a. Drawn cells
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Matching and shielding
+   * - residue_amp_core
+     - 170.98 x 223.72
+     - input pair as a common centroid with dummies, sinks, CMFB devices and loads
+       interdigitated
+   * - residue_amp_network
+     - 107.40 x 93.78
+     - C_F as one array of eight units with the sides interleaved inside a ring of
+       dummies, summing nodes between grounded shields
+   * - residue_amp_phases
+     - 80.52 x 26.66
+     - gates in two rows, each delay's gate load beside it
+   * - cdac
+     - 319.94 x 240.26
+     - both sides' 128 units in one array at 10 um pitch with a dummy ring, each
+       bit placed symmetrically about the centre and the spares at the centre, X
+       on its own column chains between grounded TopMetal1 strips, bottom-plate
+       lines under a grounded Metal4 plane, each bit's logic beside its drivers
+   * - comparator
+     - 50.66 x 75.55
+     - input pair as a common centroid with three dummies, every row mirrored
+       about the centre line, each differential pair on adjacent tracks between
+       grounded shields
+   * - sampling_switch
+     - 162.10 x 114.10
+     - p and n halves mirrored, bit switches in order at the bottom-plate edge,
+       X beside them between grounded shields, bootstrap generators beside their
+       switches, the boosted NMOS in isolated p-wells
+
+The extracted figures of table 6b come from the nominal extraction (signoff
+extract and the benches named) of this landing's cells.
+
+.. list-table:: Table 6b. Budgets on the extraction
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - Extracted
+     - Source
+   * - largest bit-weight error before mismatch
+     - 0.1 LSB
+     - 0.079 LSB at tt, 0.093 LSB at ff_hot (the spare)
+     - dac_weights in signoff/cdac.toml
+   * - X capacitance beyond its own units, of C_DAC
+     - 10%
+     - 9.44% at ff_cold and ff_hot, including each unit's 0.64 fF fringe
+     - dac_weights
+   * - XP against XN
+     - 1%
+     - 0.30% of C_DAC
+     - dac_weights
+   * - X to AOP and AON outside C_F
+     - 0.3 fF per side
+     - none extracted in the DAC or the network
+     - build/extracted netlists
+   * - comparator nominal offset
+     - 1 mV
+     - -0.125 mV at the five corners (the search's resolution)
+     - comp_offset without samples
+   * - OUTP, OUTN, SETB, RSTB to INP and INN
+     - 0.1 fF each
+     - none extracted
+     - build/extracted/comparator.spice
+   * - comparator decision for 100 uV at ss_hot
+     - 10 ns (plan)
+     - 11.0 ns (6.1 ns on the schematic), open
+     - comp_speed
+
+Until the top level is drawn, the routes between the cells are the estimates of
+spice/donestep_routes.spice, taken from the floorplan of tools/floorplan.py at
+0.2 fF/um (README, section 1). The analog top and every bench that wires the
+cells itself include them.
+
+The plots layout_core.png, layout_network.png, layout_phases.png,
+layout_cdac.png, layout_comparator.png and layout_sampling_switch.png in
+doc/plots show the drawn cells.
 
 9 Plots
 =======
@@ -343,9 +425,13 @@ The plots in doc/plots were made by tools/plots.py from the runs named below.
    * - residue_settling.png
      - differential output of the extracted amplifier through the characterisation's five conversions, fast setting
      - amplifier characterisation of the model bench at tt, CI run on commit c1609c3
-   * - layout_core.png, layout_network.png
-     - drawn amplifier core and network
-     - `make layout` on commit c1609c3
+   * - layout_core.png, layout_network.png, layout_phases.png, layout_cdac.png,
+       layout_comparator.png, layout_sampling_switch.png
+     - the drawn cells
+     - `make layout` of this landing
+   * - floorplan.png
+     - placement of the drawn cells and the X and AO routes
+     - `python3 tools/floorplan.py --plot doc/plots/floorplan.png` of this landing
 
 10 Open items
 =============

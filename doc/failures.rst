@@ -318,3 +318,29 @@ typical corner, unless the entry names another corner or an extracted layout.
    picked the main switches by instance name, and the extraction renames devices.
    Fix: benches/soa_post.py finds the switches by their nets (an NMOS that joins
    VINP or VINN to a bottom-plate line under gate_p or gate_n).
+
+6.18 DAC transistors under 0.3 um
+   The kit draws fingers under 0.3 um as a 0.3 um shape, so the piece's gate bar
+   landed on the contacts (Cnt.f, Gat.d, M1.b) and its source bar missed the strip
+   by 20 nm, which left 26 sources open in LVS. Fix: a narrow-finger piece in
+   layout/draw_cdac.py, and a 0.32 um Metal1 pad on single 0.3 um drains (M1.d).
+
+6.19 First DAC array
+   The first array (7.5 um pitch, alternating p and n columns, X on TopMetal2
+   columns) extracted 71 fF from XP to XN and a per-unit fringe that depended on
+   the position, so the spare read 0.21 LSB heavy. Fix: 10 um pitch with grounded
+   TopMetal1 strips between the columns, X chained within each column, bottom-plate
+   lines on Metal3 under a grounded Metal4 plane, and each bit given its share of
+   the end-row places (0.078 LSB at tt).
+
+6.20 DAC drivers late on the extraction
+   With the first drawn DAC, X settled 9 to 18 ns into each 25 ns search step in
+   adc_fast at tt, after the comparator had decided, and the code error was 2.68
+   LSB. x_hold read 44.8 LSB of droop at ss_cold. Cause: the drawn routes put 100 to
+   290 fF on the enable and resample nets and 25 to 55 fF on each gate net, which
+   the schematic had estimated at about 10 fF and zero, and the devices of the NAND
+   and NOR stacks on the code inputs were drawn in the shared timing row. Fix: bit
+   slices with each bit's logic beside its drivers, the stack devices in their
+   bit's slice, larger enable gates, doubled gate tiers, and every driver below the
+   MSB sized for four units more than its own to carry its plate route. adc_fast at
+   tt then gave 0.35 LSB, and x_hold at ss_cold 0.2525 LSB (still listed open).

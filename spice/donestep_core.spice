@@ -21,35 +21,9 @@ Xcomparator VDD VSS XN XP CLK EN CMP CMPN comparator
 * residue amplifier
 Xamp VDD VSS IBIAS FAST_Q XP XN AOP AON VREFP VREFN VTOP AMPLIFY HOLD residue_amp
 
-* ----------------------------------------------------------------------------
-* Routes between the drawn cells
-* ----------------------------------------------------------------------------
-* Lengths from the floorplan of tools/floorplan.py at 0.2 fF/um. X runs between
-* grounded shields, so its load is to VSS and no coupling is entered.
-Cr_xp       XP       VSS  52f   $ 259 um, DAC to switch, network and comparator
-Cr_xn       XN       VSS  51f   $ 257 um, as XP
-Cr_aop      AOP      VSS  63f   $ 313 um, amplifier to DAC resample gates
-Cr_aon      AON      VSS  45f   $ 227 um, as AOP
-Cr_vtop     VTOP     VSS  31f   $ 153 um, divider to network
-Cr_vrefp    VREFP    VSS  75f   $ 374 um, pin to DAC, switch and network
-Cr_vrefn    VREFN    VSS  77f   $ 385 um, as VREFP
-Cr_track    TRACK    VSS  81f   $ 404 um, pin to DAC and switch
-Cr_resample RESAMPLE VSS  81f   $ 403 um, pin to DAC and switch
-
-* bottom-plate lines, switch to DAC
-Cr_bpp0     BPP0     VSS  29f   $ 143 um
-Cr_bpp1     BPP1     VSS  29f   $ 144 um
-Cr_bpp2     BPP2     VSS  28f   $ 142 um
-Cr_bpp3     BPP3     VSS  29f   $ 145 um
-Cr_bpp4     BPP4     VSS  29f   $ 143 um
-Cr_bpp5     BPP5     VSS  30f   $ 152 um
-Cr_bpp6     BPP6     VSS  28f   $ 140 um
-Cr_bpn0     BPN0     VSS  40f   $ 200 um
-Cr_bpn1     BPN1     VSS  40f   $ 200 um
-Cr_bpn2     BPN2     VSS  40f   $ 200 um
-Cr_bpn3     BPN3     VSS  40f   $ 199 um
-Cr_bpn4     BPN4     VSS  39f   $ 194 um
-Cr_bpn5     BPN5     VSS  37f   $ 184 um
-Cr_bpn6     BPN6     VSS  45f   $ 225 um
+* routes between the cells
+Xroutes VSS XP XN AOP AON VTOP VREFP VREFN TRACK RESAMPLE
++ BPP0 BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPN0 BPN1 BPN2 BPN3 BPN4 BPN5 BPN6
++ donestep_routes
 
 .ends donestep_core

@@ -123,3 +123,60 @@ at 1.32 V, where the limit is -0.15 V. The same runs give a droop of 0.024 and
 guards against stays small there. The miss has not been mended and is listed in
 signoff/pending as crossings:x_hold_range. Every other figure holds at every
 crossing.
+
+3 Phase skew between cells
+==========================
+
+Three orders of phase edges cross cells: at the end of SAMPLE the top switch opens
+before the bottom switches, at RESAMPLE X leaves the amplifier before the bottom
+plates take its outputs, and in FINE the top switch opens before C_F is reset. The
+sequencer switches every phase at one clock edge, so a longer route to one cell
+can reverse an order. `make skew` runs adc_fast at tt (records/skew.toml,
+benches/skew.py) with a copy of the analog top (benches/skew_core.inc) in which
+each phase reaches each cell through its own bridge pair, and one line at a time
+arrives 0.5 ns later than the others. Line 0 delays nothing and is the reference.
+
+The results below come from one `make skew` run of this landing (every analog
+cell extracted, routes of spice/donestep_routes.spice), started by hand with
+three cores beside the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line delayed by 0.5 ns
+     - Code error (LSB)
+     - Offset (LSB)
+     - Codes that moved against line 0
+   * - none (line 0)
+     - 0.346
+     - 0.060
+     - reference: 12, 255, 504, 520, 768, 1011
+   * - 1, TRACK at the switch
+     - 0.346
+     - 0.060
+     - none
+   * - 2, TRACK at the DAC
+     - 0.346
+     - 0.060
+     - none
+   * - 3, RESAMPLE at the switch
+     - 0.346
+     - 0.060
+     - none
+   * - 4, RESAMPLE at the DAC
+     - 0.346
+     - 0.060
+     - none
+   * - 5, AMPLIFY at the amplifier
+     - 0.654
+     - -0.107
+     - +0.40 V from 768 to 767 (ideal 767.5)
+   * - 6, HOLD at the amplifier
+     - 0.346
+     - 0.060
+     - none
+
+Every order keeps 0.5 ns of margin at tt: no delayed line moved a code by more
+than one step, and every run stays within the 2 LSB limit. Only tt was run, with
+one line at a time delayed on both of its edges; no line was advanced and no two
+lines were skewed together.

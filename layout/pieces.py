@@ -55,7 +55,18 @@ def load_kit():
         if str(part) not in sys.path:
             sys.path.append(str(part))
     import pya  # noqa: F401  the kit's PCells import it
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit writes and deletes fixed file names in the temporary folder while
+    # it loads, so two drawings started together race. Each load gets its own.
+    import shutil
+    import tempfile
+    private, shared = tempfile.mkdtemp(prefix="pcells-"), tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
 
 # ----------------------------------------------------------------------------

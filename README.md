@@ -93,56 +93,77 @@ parameters. The equations and the records are in doc/datasheet.rst.
 ## 4 Results
 
 Table 3 is the table that signoff wrote (spec/table.md) in the whole `signoff run`
-of CI on a clean clone of commit 31ffabc, copied unchanged. The amplifier core and
-network are simulated as their extraction from the drawn layout in every row that
-uses them; the sampling switch, the DAC, the comparator and the amplifier's phase
-logic are schematics with estimated wire loads, so signoff reports the converter's
-rows as met on the schematic. The model rows come from the real-number model,
-characterised at the same corner. Both configurations ended SIGNOFF PASS in that
-run, and .ci/run exited 0. The datasheet gives least, typical
-and greatest values.
+of CI on a clean clone of commit e55ffff, copied unchanged. Every analog leaf cell
+is drawn, and every transistor row simulates the capacitance-only extraction of
+every cell that its bench instantiates, with the routes between the cells as
+estimated loads. The model rows come from the real-number model, characterised at
+the same corner on the extracted cells. The verdict of donestep_adc in that run was
+SIGNOFF FAIL. Two rows missed (agreement_fast, 2 LSB at ss_cold, and x_hold_droop,
+0.2525 LSB at ss_cold), one row had no figure (comparator_offset_corners, 8 of 150
+runs at ss_hot unresolved), and the planted fault sink_halves_unequal did not
+build because two drawings loaded the kit's PCells at once. The three rows now
+stand in signoff/pending, and the kit is loaded in a private temporary folder
+since. The four cell configurations ended SIGNOFF PASS in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| six DC inputs, fast setting, end-point gain and offset corrected, no trim | at most 2 | 1.0766 | LSB | ss_cold | 0.3461 | 1.0766 | met on the schematic |
-| three DC inputs, slow setting, end-point gain and offset corrected, no trim | at most 2 | 0.5788 | LSB | ff_hot | 0.4211 | 0.5788 | met on the schematic |
-| near-Nyquist sine at 2 MS/s on transistors, error after a sine fit | at most 2 | 0.6324 | LSB | tt | 0.6324 | 0.6324 | met on the schematic |
-| power in the fast setting, from a transient | at most 3 | 1.3749 | mW | tt | 1.3749 | 1.3749 | met on the schematic |
-| power in the slow setting, from a transient | at most 0.8 | 0.2667 | mW | tt | 0.2667 | 0.2667 | met on the schematic |
-| the six fast-setting DC inputs converted at 4 MS/s | at most 2 | 3.4383 | LSB | ss_cold | 0.1999 | 3.4383 | missed on the schematic (stretch) |
-| residue gain, fast setting, 16 within 3% | at least 15.52, at most 16.48 | 15.706 |  | ss_cold fast=1 | 15.706 | 15.83 | met on the schematic |
-| residue gain, slow setting, 16 within 3% | at least 15.52, at most 16.48 | 15.847 |  | ff_hot fast=0 | 15.847 | 15.878 | met on the schematic |
-| settling to 1% of the final residue, fast setting | at most 125 | 67.34 | ns | ss_hot fast=1 | 32.02 | 67.34 | met on the schematic |
-| differential loop phase margin, fast setting | at least 60 | 90.163 | deg | ff_hot fast=1 | 90.163 | 95.689 | met on the schematic |
-| differential loop phase margin, slow setting | at least 60 | 88.552 | deg | ff_hot fast=0 | 88.552 | 89.879 | met on the schematic |
-| common-mode loop phase margin, fast setting | at least 50 | 58.383 | deg | ss_cold fast=1 | 58.383 | 71.725 | met on the schematic |
-| common-mode loop phase margin, slow setting | at least 50 | 78.073 | deg | ss_cold fast=0 | 78.073 | 93.378 | met on the schematic |
-| index of the first conversion within 2 LSB of its settled code after a supply ramp | at most 2 | 1 |  | tt | 1 | 1 | met on the schematic |
-| input-referred rms noise, an estimate from .noise | at most 1.5 | 0.32247 | mV | ff_hot | 0.22247 | 0.32247 | met on the schematic |
-| input offset under mismatch, untrimmed, mean plus and minus 3 sigma | at least -15, at most 15 | 6.7624 | mV | tt, 3sigma of 30 samples | -6.379 | 6.7624 | met on the schematic |
-| model SNDR, near-Nyquist input at 2 MS/s | at least 56 | 61.215 | dB | ss_cold | 61.215 | 61.49 | met on the schematic |
-| model SNDR with every block's mismatch drawn, near-Nyquist input at 2 MS/s | at least 56 | 61.004 | dB | tt sample 6 | 61.004 | 61.491 | met on the schematic |
-| model SNDR, near-Nyquist input at 2 MS/s | at least 59 | 61.215 | dB | ss_cold | 61.215 | 61.49 | met on the schematic (stretch) |
-| largest difference of model and transistor codes at the fast DC inputs | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| largest difference of model and transistor codes at the slow DC inputs | at most 1 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| six DC inputs, fast setting, end-point gain and offset corrected, no trim | at most 2 | 0.9209 | LSB | ss_cold | 0.3459 | 0.9209 | met |
+| three DC inputs, slow setting, end-point gain and offset corrected, no trim | at most 2 | 0.5789 | LSB | tt | 0.4211 | 0.5789 | met |
+| near-Nyquist sine at 2 MS/s on transistors, error after a sine fit | at most 2 | 0.5365 | LSB | tt | 0.5365 | 0.5365 | met |
+| power in the fast setting, from a transient | at most 3 | 1.4079 | mW | tt | 1.4079 | 1.4079 | met |
+| power in the slow setting, from a transient | at most 0.8 | 0.277 | mW | tt | 0.277 | 0.277 | met |
+| the six fast-setting DC inputs converted at 4 MS/s | at most 2 | 348.43 | LSB | ss_hot | 0.2 | 348.43 | missed (stretch) |
+| residue gain, fast setting, 16 within 3% | at least 15.52, at most 16.48 | 15.549 |  | ss_cold fast=1 | 15.549 | 15.92 | met |
+| residue gain, slow setting, 16 within 3% | at least 15.52, at most 16.48 | 15.912 |  | ss_hot fast=0 | 15.912 | 15.97 | met |
+| settling to 1% of the final residue, fast setting | at most 125 | 78.08 | ns | ss_hot fast=1 | 42.64 | 78.08 | met |
+| differential loop phase margin, fast setting | at least 60 | 90.163 | deg | ff_hot fast=1 | 90.163 | 95.689 | met |
+| differential loop phase margin, slow setting | at least 60 | 88.552 | deg | ff_hot fast=0 | 88.552 | 89.879 | met |
+| common-mode loop phase margin, fast setting | at least 50 | 58.383 | deg | ss_cold fast=1 | 58.383 | 71.725 | met |
+| common-mode loop phase margin, slow setting | at least 50 | 78.073 | deg | ss_cold fast=0 | 78.073 | 93.378 | met |
+| index of the first conversion within 2 LSB of its settled code after a supply ramp | at most 2 | 1 |  | tt | 1 | 1 | met |
+| input-referred rms noise, an estimate from .noise | at most 1.5 | 0.24819 | mV | ff_hot | 0.1674 | 0.24819 | met |
+| input offset under mismatch, untrimmed, mean plus and minus 3 sigma | at least -15, at most 15 | -3.1452 | mV | tt, 3sigma of 30 samples | -3.1452 | 2.7285 | met |
+| model SNDR, near-Nyquist input at 2 MS/s | at least 56 | 61.37 | dB | ff_hot | 61.37 | 61.617 | met |
+| model SNDR with every block's mismatch drawn, near-Nyquist input at 2 MS/s | at least 56 | 61.146 | dB | tt sample 8 | 61.146 | 61.563 | met |
+| model SNDR, near-Nyquist input at 2 MS/s | at least 59 | 61.37 | dB | ff_hot | 61.37 | 61.617 | met (stretch) |
+| largest difference of model and transistor codes at the fast DC inputs | at most 1 | 2 | LSB | ss_cold | 1 | 2 | missed |
+| largest difference of model and transistor codes at the slow DC inputs | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met |
 | self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 3.4626 | ns | tt | 3.4626 | 3.4626 | met |
 | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | met |
 | violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| residue gain for residues of 25.5 mV, the coarse error the redundancy must absorb | at least 15.52, at most 16.48 | 15.726 |  | ss_hot fast=1 | 15.726 | 15.883 | met on the schematic |
-| input offset under mismatch at every corner, mean plus and minus 3 sigma | at least -15, at most 15 | 7.4036 | mV | ff_cold, 3sigma of 30 samples | -7.187 | 7.4036 | met on the schematic |
-| six fast DC inputs on four fixed-seed mismatch samples, every sample within the limit | at most 2 | 0.6538 | LSB | tt sample 2 | 0.3231 | 0.6538 | met on the schematic |
-| residue amplifier input-referred offset under mismatch, mean plus and minus 3 sigma | at least -4, at most 4 | -2.4222 | mV | tt fast=1 quick=1, 3sigma of 12 samples | -2.4222 | 2.2136 | met on the schematic |
-| charge lost off the top plates over the coarse search of +-0.80 V | at most 0.25 | 0.18468 | LSB | ff_hot | 0.027171 | 0.18468 | met on the schematic |
-| lowest top-plate level through the coarse search of +-0.80 V | at least -0.15 | -0.13217 | V | ff_cold | -0.13217 | -0.10159 | met on the schematic |
-| largest bit-weight error of the DAC from top-plate charge steps, eight fixed-seed samples | at most 0.5 | 0.14178 | LSB | tt sample 6 | 0.027712 | 0.14178 | met on the schematic |
-| device voltages beyond the kit's lv limits with SWSOA on, waived main-switch gate-to-bulk excluded | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| model SNDR near Nyquist at 2 MS/s, eight fixed-seed samples of every block's mismatch at every corner | at least 56 | 60.224 | dB | ff_hot sample 6 | 60.224 | 61.542 | met on the schematic |
+| residue gain for residues of 25.5 mV, the coarse error the redundancy must absorb | at least 15.52, at most 16.48 | 15.655 |  | ss_hot fast=1 | 15.655 | 15.97 | met |
+| input offset under mismatch at every corner, mean plus and minus 3 sigma | at least -15, at most 15 |  | mV |  |  |  | not measured |
+| six fast DC inputs on four fixed-seed mismatch samples, every sample within the limit | at most 2 | 0.8251 | LSB | tt sample 1 | 0.3462 | 0.8251 | met |
+| residue amplifier input-referred offset under mismatch, mean plus and minus 3 sigma | at least -4, at most 4 | 2.0288 | mV | tt fast=1 quick=1, 3sigma of 12 samples | -1.8469 | 2.0288 | met |
+| charge lost off the top plates over the coarse search of +-0.80 V | at most 0.25 | 0.25248 | LSB | ss_cold | 0.022656 | 0.25248 | missed |
+| lowest top-plate level through the coarse search of +-0.80 V | at least -0.15 | -0.069523 | V | ff_cold | -0.069523 | -0.047893 | met |
+| largest bit-weight error of the DAC from top-plate charge steps, eight fixed-seed samples | at most 0.5 | 0.18437 | LSB | tt sample 8 | 0.099079 | 0.18437 | met |
+| device voltages beyond the kit's lv limits with SWSOA on, waived main-switch gate-to-bulk excluded | at most 0 | 0 |  | tt | 0 | 0 | met |
+| model SNDR near Nyquist at 2 MS/s, eight fixed-seed samples of every block's mismatch at the leakage corner | at least 56 | 60.938 | dB | ff_hot sample 6 | 60.938 | 61.563 | met |
 
-adc_fast prints the uncorrected gain error, 0.06% at tt, which is the quantisation
-of the end codes. The drawn amplifier core is 170.98 by 223.72 um and the network
-107.40 by 93.78 um, with zero DRC errors and an LVS match.
+The 4 MS/s stretch row gates nothing and is printed as missed: the conversions at
+80 MHz break down at ss_hot (348 LSB) and ss_cold (10.3 LSB). The extracted
+comparator alone needs 8.9 to 11.0 ns to resolve 100 uV at those corners
+(comp_speed), against a 6.25 ns half clock; the cause was not traced further. adc_fast prints the
+uncorrected gain error, 0.06% at tt. Table 3a gives the rows of the drawn cells'
+own configurations in the same run.
+
+| Configuration | Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| cdac | residue gain with the extracted DAC, fast setting | 15.52 to 16.48 | 15.603 | ss_cold | met |
+| cdac | largest bit-weight error before mismatch | at most 0.1 LSB | 0.0928 LSB | ff_hot | met |
+| cdac | X load beyond its units, larger side | at most 10% | 9.44% | ff_cold | met |
+| cdac | XP against XN load | at most 1% | 0.296% | ff_hot | met |
+| comparator | offset under mismatch, 3 sigma of 30 samples | -15 to 15 mV | -3.145 mV | tt | met |
+| residue_amp | differential phase margin, both settings | at least 60 deg | 88.55 deg | ff_hot, slow | met |
+| sampling_switch | near-Nyquist sine, error after a sine fit | at most 2 LSB | 1.146 LSB | tt | met |
+
+In that run the cdac configuration simulated the switch and the phase logic, and
+the sampling_switch configuration the DAC and the comparator, as schematics;
+both now list every drawn cell that their benches instantiate, as the converter's
+configuration does (which gave 15.549 and 0.537 LSB for the same rows).
 
 ## 5 Commands
 
@@ -181,42 +202,45 @@ The project needs the following tools on the machine.
 
 ## 7 CPU time
 
-Each ngspice run is single-threaded, and signoff runs eight at once on the eight
-cores. Table 4 gives the time of every bench's runs in the same CI run, from the
-times of the files in each run folder (`python3 tools/bench_cpu.py`), so it includes
-the slowing of eight runs sharing the machine. The commands model, adc_fast and
-adc_slow include their block characterisations. The whole CI run took 41.5 minutes
-and 298 CPU minutes, with 35.0 minutes for the rows of donestep_adc, 4.1 for its
-three planted faults and 2.5 for all of residue_amp. That is over the 30-minute aim,
-mostly because of the forty model mismatch samples and the characterisations of
-the agreement runs.
+Each ngspice run is single-threaded. In CI the converter's configuration runs on
+six cores and the four cell configurations one after another on two. Table 4
+gives the time of every bench's runs of donestep_adc in the CI run of commit
+e55ffff, from the times of the files in each run folder (`python3
+tools/bench_cpu.py`), so it includes the slowing of runs sharing the machine. The
+commands model, adc_fast and adc_slow include their block characterisations. The
+whole CI run took 68.3 minutes and 388 CPU minutes. The cell configurations took
+23.3 (cdac), 7.7 (comparator), 11.0 (residue_amp) and 12.4 (sampling_switch) CPU
+minutes of benches. That is over the 30-minute and 200 CPU-minute aims, because a
+whole-converter run on the extracted core takes about 1.5 times as long as on the
+schematic.
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| model | 45 | 66.0 | 1.9 |
-| adc_fast | 9 | 61.2 | 8.2 |
-| adc_slow | 5 | 34.5 | 7.4 |
-| adc_fast4 | 5 | 27.8 | 6.1 |
-| residue | 22 | 27.4 | 2.4 |
-| startup | 5 | 16.6 | 3.7 |
-| comp_offset | 150 | 16.5 | 0.2 |
-| adc_sine | 1 | 12.3 | 12.3 |
-| amp_loop | 10 | 7.2 | 1.2 |
-| flow | 1 | 2.2 | 2.2 |
-| x_hold | 5 | 2.1 | 0.5 |
-| switch_soa | 5 | 2.0 | 0.4 |
-| dac_weights | 8 | 1.7 | 0.2 |
-| comp_noise | 5 | 0.1 | 0.0 |
+| adc_fast | 9 | 98.5 | 14.7 |
+| adc_slow | 5 | 63.0 | 13.5 |
+| model | 21 | 40.2 | 2.0 |
+| adc_fast4 | 5 | 39.7 | 10.3 |
+| residue | 22 | 32.0 | 2.8 |
+| comp_offset | 150 | 26.9 | 0.2 |
+| startup | 5 | 24.4 | 5.7 |
+| adc_sine | 1 | 19.3 | 19.3 |
+| amp_loop | 10 | 8.9 | 1.8 |
+| dac_weights | 8 | 5.7 | 0.8 |
+| switch_soa | 5 | 3.4 | 0.8 |
+| x_hold | 5 | 3.3 | 0.7 |
+| flow | 1 | 1.8 | 1.8 |
+| comp_noise | 5 | 0.2 | 0.0 |
 | logic_bench | 1 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| all | 278 | 277.6 | |
+| all | 254 | 367.5 | |
 
 ## 8 Open items
 
 Everything that is not met, not built or not run yet is listed in signoff/pending,
-which CI prints after every run.
-
-The open items at this commit are the X range at two fs crossings (-0.184 V against
-the project's -0.15 V), three plan budgets (gain across the swing, the X ceiling and
-the edge gaps) and the CI time. The stretch row for 4 MS/s is printed as missed
-(3.44 LSB at ss_cold) and gates nothing.
+which CI prints after every run. At this commit these are the model's agreement
+at ss_cold (2 LSB against 1), the droop off X at ss_cold (0.2525 against 0.25
+LSB), the comparator offset at every corner (no figure at ss_hot), the signed mean
+of the model's difference in the slow setting at ff_hot, the extracted
+comparator's decision time, four plan budgets (gain across the swing, edge gaps, X
+range and the X range at the crossings, which were not rerun on the drawn core)
+and the CI time.

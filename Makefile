@@ -3,6 +3,8 @@
 # ============================================================================
 
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWINGS := $(sort $(wildcard layout/draw_*.py))
 RTL      := rtl/donestep_seq.sv

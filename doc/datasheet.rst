@@ -437,24 +437,39 @@ The plots in doc/plots were made by tools/plots.py from the runs named below.
 =============
 
 Everything not met or not built is listed in signoff/pending, which CI prints after
-every run.
-
-Table 8 lists the items open at this release.
+every run. Table 8 lists the items open at this commit, with figures from the CI
+run of commit e55ffff (every analog cell extracted) unless the row names another
+run.
 
 .. list-table:: Table 8. Open items
    :header-rows: 1
 
    * - Item
      - Status
-   * - X range at the fs crossings
-     - X falls to -0.184 V at fs_cold_high and -0.162 V at fs_hot_high against the project's -0.15 V (doc/crossings.rst); the charge lost there is 0.024 and 0.075 LSB
+   * - Model agreement, fast setting
+     - 2 LSB at ss_cold against 1 LSB (-0.78 V: transistors 10, model 12); the
+       transistors show +0.36% of uncorrected gain there that the model lacks
+   * - Droop off X over the coarse search
+     - 0.2525 LSB at ss_cold against the project's 0.25 LSB
+   * - Comparator offset at every corner
+     - no figure: 8 of 150 runs at ss_hot stopped on a comparison 0.25 mV from the
+       offset that did not resolve in time
+   * - Signed mean of the model's difference
+     - +0.33 LSB in the slow setting at ff_hot against the 0.25 LSB aim
+   * - Comparator decision time
+     - 11.0 ns for 100 uV at ss_hot against the plan's 10 ns (single comp_speed runs)
    * - Amplifier gain across the swing
-     - 65.18 dB at ff_hot over +-0.41 V against the plan's 66 dB
-   * - X ceiling
-     - 0.899 V at ss_cold against the plan's 0.75 V
+     - 64.79 dB at ss_hot and 65.18 dB at ff_hot over +-0.41 V against the plan's
+       66 dB (single amp_swing runs, amplifier extracted)
    * - Phase edge gaps
-     - up to 1.56 ns at ss_hot against the plan's 1 ns, with the order of every edge kept
+     - the bottom switches open up to 2.82 ns after the top switch at ss_cold
+       against the plan's 1 ns, with the order of every edge kept (a transient of
+       the extracted switch alone)
+   * - X ceiling and X range at the crossings
+     - not rerun on the drawn core; 0.730 V at tt on the first drawn DAC, and -0.184 V
+       at fs_cold_high on the schematic DAC
    * - 4 MS/s stretch row
-     - 3.44 LSB at ss_cold against 2 LSB (stretch, gates nothing)
+     - 348 LSB at ss_hot and 10.3 LSB at ss_cold against 2 LSB (stretch, gates nothing)
    * - CI time
-     - 41.5 minutes on 8 cores (298 CPU minutes) against the 30-minute aim
+     - 68.3 minutes on 8 cores (388 CPU minutes) against the 30-minute and 200
+       CPU-minute aims

@@ -7,10 +7,8 @@
 # Sizes come from the schematic at every run; the tables below fix only the
 # order of the pieces and of the tracks.
 
-import argparse
 import itertools
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -230,14 +228,7 @@ def draw(out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the comparator.")
-    parser.add_argument("--out", default="build/layout")
-    args = parser.parse_args()
-    Path(args.out).mkdir(parents=True, exist_ok=True)
-    pieces.load_kit()
-    start = time.time()
-    path, box = draw(args.out)
-    print(f"comparator: {box.width():.2f} x {box.height():.2f} um, {path}, {time.time() - start:.2f} s")
+    pieces.run_drawing("Draw the comparator.", "comparator", draw)
 
 
 if __name__ == "__main__":

@@ -3,9 +3,7 @@
 # draw_residue_amp_phases.py   Draws the residue amplifier's phase logic
 # ============================================================================
 
-import argparse
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -163,14 +161,7 @@ def draw(out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the residue amplifier's phase logic.")
-    parser.add_argument("--out", default="build/layout")
-    args = parser.parse_args()
-    Path(args.out).mkdir(parents=True, exist_ok=True)
-    pieces.load_kit()
-    start = time.time()
-    path, box = draw(args.out)
-    print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um, {path}, {time.time() - start:.2f} s")
+    pieces.run_drawing("Draw the residue amplifier's phase logic.", CELL, draw)
 
 
 if __name__ == "__main__":

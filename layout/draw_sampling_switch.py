@@ -3,10 +3,8 @@
 # draw_sampling_switch.py   Draws the sampling switches and the VTOP divider
 # ============================================================================
 
-import argparse
 import re
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -441,14 +439,7 @@ def draw(out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the sampling switch and the VTOP divider.")
-    parser.add_argument("--out", default="build/layout")
-    args = parser.parse_args()
-    Path(args.out).mkdir(parents=True, exist_ok=True)
-    pieces.load_kit()
-    start = time.time()
-    path, box = draw(args.out)
-    print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um, {path}, {time.time() - start:.2f} s")
+    pieces.run_drawing("Draw the sampling switch and the VTOP divider.", CELL, draw)
 
 
 if __name__ == "__main__":

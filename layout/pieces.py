@@ -503,3 +503,21 @@ def join_tracks(canvas, rows, ports, spines, ground=None, pairs=(), centre=None)
         xs = [slot.x for slot in row.slots if slot.net == port] + ([spine_x[port]] if port in spine_x else [])
         canvas.label("Metal4", port, min(xs), row.tracks[port])
     return spine_x
+
+
+# ----------------------------------------------------------------------------
+# Command line of a drawing script
+# ----------------------------------------------------------------------------
+def run_drawing(description, name, draw):
+    """Parses --out, loads the kit and reports the drawn cell's size."""
+    import argparse
+    import time
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default="build/layout")
+    args = parser.parse_args()
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    load_kit()
+    start = time.time()
+    path, box = draw(args.out)
+    print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {path}, {time.time() - start:.2f} s")

@@ -8,6 +8,7 @@ comparator input offset, binary search on one mismatch sample
 
 .param vcm   = 0.30
 .param vdiff = 0
+.param tlow  = 12.4n
 
 * ----------------------------------------------------------------------------
 * Supply and controls
@@ -15,7 +16,7 @@ comparator input offset, binary search on one mismatch sample
 vdd    vdd    0      {vdd}
 ven    en_s   0      {vdd}
 ren    en_s   en     50
-vclk   clk_s  0      pulse({vdd} 0 10n 100p 100p 12.4n 25n)
+vclk   clk_s  0      pulse({vdd} 0 10n 100p 100p {tlow} 100n)
 rclk   clk_s  clk    50
 
 * ----------------------------------------------------------------------------
@@ -40,32 +41,52 @@ save v(vdd) v(outp) v(outn) v(xdut.lp) v(xdut.ln)
 
 * Search between -32 and +32 mV in eight halvings, to 0.25 mV. The decision
 * is read just before the rising CLK edge at 22.55 ns, where the sequencer
-* samples it. An offset beyond the range reads as the end of the range,
-* which fails the limit.
+* samples it. A comparison that lands so close to the offset that it has not
+* resolved there is run again with the clock held low for 40 ns more and read
+* at its end: the offset is a static figure, and the decision time is
+* comp_speed's row. A comparison unresolved after that stops the search with
+* no figure. An offset beyond the range reads as the end of the range, which
+* fails the limit.
 let low     = -32m
 let high    = 32m
 let step    = 0
 let settled = 1
+let late    = 0
 while step < 8
   let middle = (low + high)/2
   alterparam vdiff = $&middle
-  reset
-  tran 10p 22.6n
-  meas tran supply find v(vdd)      at=22.5n > /dev/null
-  meas tran outp_v find v(outp)     at=22.5n > /dev/null
-  meas tran outn_v find v(outn)     at=22.5n > /dev/null
-  meas tran lp_v   find v(xdut.lp)  at=22.5n > /dev/null
-  meas tran ln_v   find v(xdut.ln)  at=22.5n > /dev/null
+  alterparam tlow = 12.4n
+  let tread = 22.5n
+  let tries = 0
+  while tries < 2
+    reset
+    let tstop = tread + 0.1n
+    tran 10p $&tstop
+    meas tran supply find v(vdd)      at=$&tread > /dev/null
+    meas tran outp_v find v(outp)     at=$&tread > /dev/null
+    meas tran outn_v find v(outn)     at=$&tread > /dev/null
+    meas tran lp_v   find v(xdut.lp)  at=$&tread > /dev/null
+    meas tran ln_v   find v(xdut.ln)  at=$&tread > /dev/null
 
-  * Unresolved comparison
-  if abs(lp_v - ln_v) < 0.8*supply
-    let settled = 0
-  end
-  if abs(outp_v - outn_v) < 0.8*supply
-    let settled = 0
-  end
-  if (outp_v > outn_v) ne (lp_v > ln_v)
-    let settled = 0
+    * Unresolved comparison
+    let settled = 1
+    if abs(lp_v - ln_v) < 0.8*supply
+      let settled = 0
+    end
+    if abs(outp_v - outn_v) < 0.8*supply
+      let settled = 0
+    end
+    if (outp_v > outn_v) ne (lp_v > ln_v)
+      let settled = 0
+    end
+    if settled = 1
+      break
+    end
+    echo "note: comparison at vdiff = $&middle unresolved at $&tread, read again 40 ns later"
+    let late = late + 1
+    alterparam tlow = 52.4n
+    let tread = 62.5n
+    let tries = tries + 1
   end
   if settled = 0
     echo "error: comparison at vdiff = $&middle did not resolve"
@@ -83,6 +104,7 @@ end
 if settled = 1
   let offset = 1e3*(low + high)/2
   echo "offset_mv = $&offset"
+  echo "late_comparisons = $&late"
 end
 .endc
 

@@ -17,8 +17,9 @@ CELLS = ("sampling_switch", "cdac", "comparator", "residue_amp_core",
          "residue_amp_network", "residue_amp_phases")
 DAC_SIDE_F = 2.45e-12
 
-# DAC level at D1 = 32 less that at D1 = 0, both with SHIFT
-KICK_LEVEL_V = 0.8
+# coarse codes of the amplifier deck's last two cycles
+LOW_CODE = 0
+HIGH_CODE = 63
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -112,13 +113,23 @@ def dac(context):
     return result
 
 
-def amplifier(context, fast):
+def shifted_level(code, span):
+    """Differential DAC level of a coarse code with SHIFT, ideal weights."""
+    return (2 * code - 63) / 64 * span
+
+
+def amplifier(context, fast, span):
     setting = "fast" if fast else "slow"
     figures = run_deck(f"char_amp_{setting}", "benches/char/amp_char.sp", context,
                        {"fast": 1 if fast else 0})
     waveform = os.path.join(context["SIGNOFF_DIR"], "amp_char.dat")
     if os.path.exists(waveform):
         os.replace(waveform, os.path.join(context["SIGNOFF_DIR"], f"amp_char_{setting}.dat"))
+    return amplifier_parameters(figures, span)
+
+
+def amplifier_parameters(figures, span):
+    """Residue transfer at D1 = 32 and what RESAMPLE leaves at D1 = 0 and 63."""
     inputs = need(figures, [f"amp_in_{index}" for index in range(4)], "amp_char")
     outputs = need(figures, [f"amp_out_{index}" for index in range(4)], "amp_char")
     amp_time, tau, slew = need(figures, ["amp_time_ns", "amp_tau_ns", "amp_slew_v_per_ns"],
@@ -129,13 +140,20 @@ def amplifier(context, fast):
         raise CharacterisationError(f"amp_char: outputs {outputs} do not rise")
     if tau <= 0 or slew <= 0:
         raise CharacterisationError(f"amp_char: time constant {tau} ns, slew {slew} V/ns")
+    if not 0.7 < span < 0.9:
+        raise CharacterisationError(f"amp_char: reference span {span} V")
 
-    # RESAMPLE residue per volt of DAC level away from D1 = 32, from the D1 = 0 cycle
-    kick_in, kick_out = need(figures, ["kick_in", "kick_out"], "amp_char")
-    equivalent = kick_in + KICK_LEVEL_V
-    expected = float(np.interp(equivalent, inputs, outputs))
-    return {"amp_in": inputs, "amp_out": outputs, "amp_time": amp_time, "amp_tau": tau,
-            "amp_slew": slew, "amp_kick": (kick_out - expected) / -KICK_LEVEL_V}
+    # The table holds the DAC's charge at D1 = 32. At another code the same
+    # residue leaves that charge plus a share of the code level's distance
+    # from mid-scale, which RESAMPLE has not yet removed.
+    parameters = {"amp_in": inputs, "amp_out": outputs, "amp_time": amp_time, "amp_tau": tau,
+                  "amp_slew": slew}
+    for side, code in (("low", LOW_CODE), ("high", HIGH_CODE)):
+        level_in, held = need(figures, [f"{side}_in", f"{side}_out"], "amp_char")
+        distance = shifted_level(code, span) - shifted_level(32, span)
+        expected = float(np.interp(level_in - distance, inputs, outputs))
+        parameters[f"resample_left_{side}"] = (held - expected) / distance
+    return parameters
 
 
 def sampling(context):
@@ -149,6 +167,6 @@ def characterise(fast=True, context=None):
     parameters = {}
     parameters.update(comparator(context))
     parameters.update(dac(context))
-    parameters.update(amplifier(context, fast))
+    parameters.update(amplifier(context, fast, parameters["vrefp"] - parameters["vrefn"]))
     parameters.update(sampling(context))
     return parameters

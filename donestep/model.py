@@ -11,7 +11,8 @@ SOURCES = ("rtl/donestep_seq.sv", "model/donestep_model.sv", "benches/model_tb.s
 TABLE_SIZE = 16
 
 SCALARS = ("vrefp", "vrefn", "weight_spare", "attenuation", "comp_offset", "comp_noise",
-           "sample_noise", "amp_time", "amp_tau", "amp_slew", "amp_kick")
+           "sample_noise", "amp_time", "amp_tau", "amp_slew", "resample_left_low",
+           "resample_left_high")
 
 
 class ModelError(RuntimeError):

@@ -37,7 +37,10 @@ module donestep_model (
     real amp_time     = 100.0;
     real amp_tau      = 0.0;
     real amp_slew     = 0.0;
-    real amp_kick     = 0.0;
+
+    // share of the coarse level's distance from mid-scale left after RESAMPLE
+    real resample_left_low  = 0.0;
+    real resample_left_high = 0.0;
 
     integer seed      = 1;
 
@@ -90,8 +93,10 @@ module donestep_model (
             amp_tau = value;
         else if (name == "amp_slew")
             amp_slew = value;
-        else if (name == "amp_kick")
-            amp_kick = value;
+        else if (name == "resample_left_low")
+            resample_left_low = value;
+        else if (name == "resample_left_high")
+            resample_left_high = value;
         else if ($sscanf(name, "weight_b%d", index) == 1 && index >= 0 && index <= 5)
             weight[index] = value;
         else if ($sscanf(name, "amp_in_%d", index) == 1 && index >= 0 && index < TABLE_SIZE)
@@ -152,6 +157,11 @@ module donestep_model (
         return 1.0 - amp_slew * amp_tau * $exp(-(time_ns - slewing_ns) / amp_tau) / size;
     endfunction
 
+    // what RESAMPLE leaves of the bottom plates' jump from a coarse level
+    function automatic real resample_left(input real distance);
+        return distance * ((distance < 0.0) ? resample_left_low : resample_left_high);
+    endfunction
+
     // ------------------------------------------------------------------------
     // Phases
     // ------------------------------------------------------------------------
@@ -171,17 +181,19 @@ module donestep_model (
         coarse_code = code;
     end
 
-    // The table holds the residue at D1 = 32, so another code enters as the
-    // input that leaves the same charge on the DAC at D1 = 32. What RESAMPLE
-    // leaves of the bottom plates' jump from their code levels grows with the
-    // distance of D1 from mid-scale.
+    // The table holds the charge that the DAC keeps at D1 = 32, so another
+    // code enters as the input that leaves the same residue at D1 = 32. What
+    // RESAMPLE leaves of the bottom plates' jump from their code levels grows
+    // with the distance of D1 from mid-scale, faster on one side than on the
+    // other.
     always @(negedge amplify) begin
-        real equivalent, target, length_ns;
-        equivalent = held - dac_level(coarse_code, 1'b1) + dac_level(6'd32, 1'b1);
+        real distance, equivalent, target, length_ns;
+        distance = dac_level(coarse_code, 1'b1) - dac_level(6'd32, 1'b1);
+        equivalent = held - distance;
         target = transfer(equivalent);
         length_ns = $realtime - amplify_start;
         output_v = target * settled(target, length_ns) / settled(target, amp_time)
-                   + amp_kick * (dac_level(coarse_code, 1'b1) - dac_level(6'd32, 1'b1));
+                   + resample_left(distance);
     end
 
     always @(negedge resample) fine = 1'b1;

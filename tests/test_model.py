@@ -79,8 +79,22 @@ def test_unreadable_codes_fail(tmp_path):
         model.read_codes(str(path), 2)
 
 
-@pytest.mark.parametrize("kick, step", [(0.0625, -2), (-0.0625, 2)])
-def test_resample_kick_moves_codes_away_from_mid_scale(tmp_path, kick, step):
+@pytest.mark.parametrize("share, step", [(0.0625, -2), (-0.0625, 2)])
+def test_resample_left_low_moves_codes_below_mid_scale(tmp_path, share, step):
     # D1 = 0 sits 0.8 V below mid-scale, so 0.0625 V/V is 50 mV, two fine LSB
-    codes = model.run([-0.7801, 0.0133], tmp_path, {"amp_kick": kick})
-    assert codes == [ideal(-0.7801) + step, ideal(0.0133)]
+    inputs = [-0.7801, 0.0133, 0.7801]
+    codes = model.run(inputs, tmp_path, {"resample_left_low": share})
+    assert codes == [ideal(-0.7801) + step, ideal(0.0133), ideal(0.7801)]
+
+
+@pytest.mark.parametrize("share, step", [(0.0625, 2), (-0.0625, -2)])
+def test_resample_left_high_moves_codes_above_mid_scale(tmp_path, share, step):
+    # D1 = 63 sits 0.775 V above mid-scale, 48 mV at 0.0625 V/V
+    inputs = [-0.7801, 0.0133, 0.7801]
+    codes = model.run(inputs, tmp_path, {"resample_left_high": share})
+    assert codes == [ideal(-0.7801), ideal(0.0133), ideal(0.7801) + step]
+
+
+def test_former_kick_parameter_is_refused(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.run([0.0], tmp_path, {"amp_kick": 0.005})

@@ -139,7 +139,8 @@ Ccmfb       CMFB      0     50f
 * Each value of X is taken 12 ns after its code edge, before CLK falls, so
 * that the comparator is in reset at every reading.
 .control
-save v(xp) v(xn) v(vrefp) v(vrefn) v(vtop)
+save v(xp) v(xn) v(vrefp) v(vrefn) v(vtop) v(vdd) v(track) v(vinp) v(vinn)
++ v(xswitch.top_gate) v(xswitch.gate_p) v(xswitch.gate_n)
 let trial1 = 60n
 let back1  = 210n
 let trial2 = 460n
@@ -185,12 +186,46 @@ if xn_max > xp_max
   let x_max_v = xn_max
 end
 let x_gain = gain1
+
+* Edge gaps at the end of SAMPLE
+* The top switch opens, then each bottom switch, both taken at the middle of
+* their gate swing; the bottom gates swing from VIN + VDD down to VIN.
+meas tran vdd_level find v(vdd) at=$&trial1
+let half = vdd_level / 2
+let from1 = trial1 - 5n
+let from2 = trial2 - 5n
+meas tran track_off1 when v(track)=$&half fall=1 td=$&from1
+meas tran track_off2 when v(track)=$&half fall=1 td=$&from2
+meas tran top_off1 when v(xswitch.top_gate)=$&half fall=1 td=$&from1
+meas tran top_off2 when v(xswitch.top_gate)=$&half fall=1 td=$&from2
+let level_high = 1.0 + half
+let level_low = 0.2 + half
+meas tran bottom_p1 when v(xswitch.gate_p)=$&level_high fall=1 td=$&from1
+meas tran bottom_n1 when v(xswitch.gate_n)=$&level_low fall=1 td=$&from1
+meas tran bottom_p2 when v(xswitch.gate_p)=$&level_low fall=1 td=$&from2
+meas tran bottom_n2 when v(xswitch.gate_n)=$&level_high fall=1 td=$&from2
+let gaps = vector(4)
+let gaps[0] = bottom_p1 - top_off1
+let gaps[1] = bottom_n1 - top_off1
+let gaps[2] = bottom_p2 - top_off2
+let gaps[3] = bottom_n2 - top_off2
+let edge_gap_min_ns = 1e9 * vecmin(gaps)
+let edge_gap_max_ns = 1e9 * vecmax(gaps)
+let delays = vector(4)
+let delays[0] = bottom_p1 - track_off1
+let delays[1] = bottom_n1 - track_off1
+let delays[2] = bottom_p2 - track_off2
+let delays[3] = bottom_n2 - track_off2
+let bottom_delay_ns = 1e9 * vecmax(delays)
 echo "droop_pos_lsb = $&droop_pos_lsb"
 echo "droop_neg_lsb = $&droop_neg_lsb"
 echo "droop_lsb = $&droop_lsb"
 echo "x_gain = $&x_gain"
 echo "x_min_v = $&x_min_v"
 echo "x_max_v = $&x_max_v"
+echo "edge_gap_min_ns = $&edge_gap_min_ns"
+echo "edge_gap_max_ns = $&edge_gap_max_ns"
+echo "bottom_delay_ns = $&bottom_delay_ns"
 .endc
 
 .end

@@ -33,8 +33,8 @@ ROOT = Path(__file__).resolve().parent.parent
 ROWS = [
     ("logic_n", ["tap", "XMRN1", "XMRN2", "tap"], ["XMCKN", "XMGN2", "XMGN1"], ["tap", "XMSN2", "XMSN1", "tap"]),
     ("logic_p", ["tap", "XMRP1", "XMRP2", "tap"], ["XMCKP", "XMGP1", "XMGP2"], ["tap", "XMSP2", "XMSP1", "tap"]),
-    ("latch_n", ["tap", "XMBNN", "tap", "XMRDA", "XMRLN", "XMLA"], ["tap"],
-                ["XMLB", "XMRLP", "XMRDB", "tap", "XMBPN", "tap"]),
+    ("latch_n", ["tap", "XMBNN", "tap", "XMRDA", "XMRLN", "XMLA", "XMRT/0"], ["tap"],
+                ["XMRT/1", "XMLB", "XMRLP", "XMRDB", "tap", "XMBPN", "tap"]),
     ("latch_p", ["tap", "XMBNP", "tap", "XMXA", "XMT/0"], [], ["XMT/1", "XMXB", "tap", "XMBPP", "tap"]),
     ("input",   ["tap", "dummy", "~XMIP/0", "XMIN/0"], ["dummy"], ["XMIN/1", "~XMIP/1", "dummy", "tap"]),
 ]
@@ -45,9 +45,11 @@ ROWS = [
 # Tracks bottom up, filtered per channel. The two nets of each pair lie side
 # by side between grounded shields, so that both see the same neighbours.
 # The latch nodes take the lowest tracks, which keeps their rises short and
-# crossed by no other net's.
+# crossed by no other net's. DB runs below DA: the common-centroid input row
+# leaves the two nets' surroundings unlike, and in this order what remains of
+# the difference cancels in the offset, below 10 uV at tt and ss_hot.
 TRACKS = ["VSS", "|", "LN", "LP", "|", "RSTB", "SETB", "|", "OUTN", "OUTP", "|", "RNN", "SNN", "|",
-          "EN", "CLK", "CLKB", "GMID", "EVALB", "|", "DA", "DB", "|", "VDD", "TAIL", "|", "INP", "INN", "|"]
+          "EN", "CLK", "CLKB", "GMID", "EVALB", "|", "DB", "DA", "|", "VDD", "TAIL", "|", "INP", "INN", "|"]
 
 # Spines left and right of the rows, from the outermost in; the pair nets
 # mirror each other
@@ -191,6 +193,28 @@ def even_tracks(canvas, rows, spine_x, centre):
                 canvas.rect("Metal4", min(xs) - 0.2, y - half, max(xs) + 0.2, y + half)
 
 
+def even_spines(canvas, spine_x, centre):
+    """Draws each pair spine and each shield spine over its own span and its mirror image's.
+
+    A pair's tracks lie a pitch apart in every channel, and a shield spine
+    follows its neighbours, so the spine ends of the two halves would
+    otherwise differ. On DA and DB that was worth 0.1 mV of offset."""
+    layer = canvas.layer("Metal3")
+    boxes = [shape.dbbox() for shape in canvas.top.shapes(layer).each() if not shape.is_text()]
+    partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+    at = {x: net for net, x in spine_x.items()}
+    width = pieces.VERTICAL_WIDTH
+    for x, net in [(x, net) for x, net in at.items() if x < centre]:
+        mirror = snap(2 * centre - x)
+        other = at.get(mirror, "")
+        if not (net.startswith(pieces.SHIELD) and other.startswith(pieces.SHIELD)) and partner.get(net) != other:
+            continue
+        spans = [box for box in boxes if abs(box.center().x - x) < 0.001 or abs(box.center().x - mirror) < 0.001]
+        low, high = min(box.bottom for box in spans), max(box.top for box in spans)
+        for side in (x, mirror):
+            canvas.rect("Metal3", side - width / 2, low, side + width / 2, high)
+
+
 def check_table(devices):
     drawn = {}
     for _, *halves in ROWS:
@@ -221,6 +245,7 @@ def draw(out):
     for row in rows:
         even_rises(canvas, row)
     spine_x = pieces.join_tracks(canvas, rows, ports, SPINES, "VSS", PAIRS, centre)
+    even_spines(canvas, spine_x, centre)
     even_tracks(canvas, [row for row in rows if row.name in COMMON_CENTROID], spine_x, centre)
     path = Path(out) / "comparator.gds"
     canvas.write(path)

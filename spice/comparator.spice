@@ -20,11 +20,12 @@ XMGP2  EVALB EN    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=2  $ drives the res
 * ----------------------------------------------------------------------------
 * StrongARM
 * ----------------------------------------------------------------------------
-* A small tail current keeps the pair near weak inversion and stretches the
-* integration, so the gain ahead of the latch is high and the latch devices
-* add little offset. The decision time is traded for it (11.0 ns for 100 uV
-* at ss_hot on the extracted layout).
-XMT    TAIL  EVALB VDD   VDD  sg13_lv_pmos w=2u   l=1u    ng=2  $ 46 uA at tt, halves about the centre line
+* The tail is sized for the decision time, and the preamplifier gain, set by
+* the pair's gm/Id, stays about the same at the larger current. TAIL is tied
+* to ground in reset: left floating, it drifted with the length of the reset,
+* and the pair's gate charge on X drifted with it.
+XMT    TAIL  EVALB VDD   VDD  sg13_lv_pmos w=4u   l=1u    ng=2  $ 114 uA at tt, halves about the centre line
+XMRT   TAIL  EVALB VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=2  $ clears TAIL in under 1 ns, halves about the centre line
 
 * input pair
 XMIP   DA    INP   TAIL  TAIL sg13_lv_pmos w=16u  l=0.4u  ng=4  $ area for offset
@@ -35,8 +36,8 @@ XMXA   LN    LP    DA    VDD  sg13_lv_pmos w=6u   l=0.5u  ng=2  $ body on VDD ra
 XMXB   LP    LN    DB    VDD  sg13_lv_pmos w=6u   l=0.5u  ng=2  $ body on VDD raises Vth
 
 * cross-coupled NMOS
-XMLA   LN    LP    VSS   VSS  sg13_lv_nmos w=2u   l=1u    ng=2  $ long and weak for offset
-XMLB   LP    LN    VSS   VSS  sg13_lv_nmos w=2u   l=1u    ng=2  $ long and weak for offset
+XMLA   LN    LP    VSS   VSS  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ long for offset, short enough to regenerate
+XMLB   LP    LN    VSS   VSS  sg13_lv_nmos w=2u   l=0.5u  ng=2  $ long for offset, short enough to regenerate
 
 * reset to ground
 XMRDA  DA    EVALB VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ clears in under 1 ns

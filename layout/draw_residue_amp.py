@@ -286,6 +286,8 @@ INPUT   = Pair("Xinp", "Xinn", 2, "tail")
 LOADS_A = Pair("Xplp", "Xpln", 5, "VDD", part=(0, 2))
 LOADS_B = Pair("Xplp", "Xpln", 5, "VDD", part=(1, 2))
 
+# Each PMOS cascode is drawn in two halves so that a well tie falls between
+# them, within reach of every finger.
 CORE_ROWS = [
     ("passives",  ["Xclp", "Xrf", "Xrpc", "Xcln"]),
     ("bias_n",    ["tap", "Xref", "Xl1", "Xl2", "Xl2s", "Xl3", "Xl4", "Xl4s", "Xl7", "Xl8", "Xl8s", "Xl5", "Xl6",
@@ -294,7 +296,8 @@ CORE_ROWS = [
     ("sinks_b",   ["tap", SINKS_B, "tap"]),
     ("cascode_n", ["tap", "Xb5p", "Xb6p", "Xb4p", "Xncp", "tap", "Xncn", "Xb4n", "Xb6n", "Xb5n", "tap"]),
     ("input",     ["tap", ("part", "Xtail", 0, 2), "tap:tail", INPUT, "tap:tail", ("part", "Xtail", 1, 2), "tap"]),
-    ("cascode_p", ["tap", "Xbtp", "Xb1p", "Xb2p", "tap:ptp", "Xpcp", "Xpcn", "tap:ptn", "Xb2n", "Xb1n", "Xbtn", "tap"]),
+    ("cascode_p", ["tap", "Xbtp", "Xb1p", "Xb2p", "tap:ptp", ("part", "Xpcp", 0, 2), ("part", "Xpcp", 1, 2),
+                   ("part", "Xpcn", 0, 2), ("part", "Xpcn", 1, 2), "tap:ptn", "Xb2n", "Xb1n", "Xbtn", "tap"]),
     ("loads_a",   ["tap", LOADS_A, "tap"]),
     ("loads_b",   ["tap", LOADS_B, "tap"]),
     ("bias_p",    ["tap", "Xm1", "Xm3", "Xm7", "Xm2", "Xm5", "Xm6", "Xlm", "Xfi1", "Xfi3", "Xdfold", "Xdpc", "Xdbl",

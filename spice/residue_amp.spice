@@ -10,11 +10,11 @@ Xnetwork VDD VSS XP XN SUMP SUMN AOP AON CMFB VREFP VREFN VTOP JOIN RST RSTB SEN
 
 * routes between the leaf cells, from tools/floorplan.py at 0.2 fF/um
 Cr_sump   SUMP   VSS  30f   $ 152 um, core input to network
-Cr_sumn   SUMN   VSS  33f   $ 165 um, as SUMP
-Cr_cmfb   CMFB   VSS  27f   $ 134 um
+Cr_sumn   SUMN   VSS  38f   $ 188 um, as SUMP
+Cr_cmfb   CMFB   VSS  32f   $ 162 um
 Cr_join   JOIN   VSS  20f   $ 98 um, phase logic to network
 Cr_rst    RST    VSS  19f   $ 93 um
 Cr_rstb   RSTB   VSS  16f   $ 78 um
-Cr_sense  SENSE  VSS  19f   $ 97 um
+Cr_sense  SENSE  VSS  20f   $ 97 um
 Cr_senseb SENSEB VSS  15f   $ 73 um
 .ends residue_amp

@@ -33,7 +33,7 @@ Xm2    vbp2    vbp2    VDD   VDD   sg13_lv_pmos w=10u   l=1u           $ master,
 * The master sees the load's own VSD through Xlc, so the 15:1 ratio sets
 * the load current whatever share of the headroom Xrpc leaves the loads.
 Xlm    lmc     vbl     VDD   VDD   sg13_lv_pmos w=40u   l=1u   ng=4    $ 1:15 to Xplp, 0.25 uA/um
-Xlc    vbl     vpc     lmc   lmc   sg13_lv_pmos w=20u   l=0.5u ng=2    $ 1:15 to Xpcp, same density and well
+Xlc    vbl     vpc     lmc   lmc   sg13_lv_pmos w=40u   l=0.5u ng=4    $ 1:15 to Xpcp, same density and well
 
 * sink master
 Xm3    vbn     vbp1    VDD   VDD   sg13_lv_pmos w=30u   l=1u   ng=3    $ same as Xm1, feeds Xm4
@@ -48,7 +48,7 @@ Xrf    vfold   VSS     VSS   rppd  w=0.5u  l=32u                       $ 17 kohm
 * below it keeps the cascode gate node low-impedance.
 Xl6    vpc     IBIAS   VSS   VSS   sg13_lv_nmos w=4u    l=1u           $ same as Xref for 10 uA
 Xrpc   VDD     pcs     VSS   rppd  w=0.5u  l=32u                       $ 17 kohm, 0.18 V drop sets the load VSD
-Xm9    vpc     vpc     pcs   pcs   sg13_lv_pmos w=18u   l=0.5u ng=2    $ cascode density at 10 uA
+Xm9    vpc     vpc     pcs   pcs   sg13_lv_pmos w=36u   l=0.5u ng=4    $ cascode density at 10 uA
 
 * bias decoupling, about 1 to 1.2 pF each
 Xdfold VDD     vfold   VDD   VDD   sg13_lv_pmos w=10u   l=10u          $ 10 by 10 um of gate for the decoupling
@@ -78,8 +78,8 @@ Xncn   OUTN    gbn     foldn VSS   sg13_lv_nmos w=120u  l=0.5u  ng=12  $ cascode
 * PMOS loads and cascodes, each cascode in its own well
 Xplp   ptp     vbl     VDD   VDD   sg13_lv_pmos w=600u  l=1u   ng=60   $ 150 uA fast from Xlm, weak inversion
 Xpln   ptn     vbl     VDD   VDD   sg13_lv_pmos w=600u  l=1u   ng=60   $ load half, as Xplp
-Xpcp   OUTP    vpc     ptp   ptp   sg13_lv_pmos w=300u  l=0.5u ng=30   $ low VDSAT for the top of the swing
-Xpcn   OUTN    vpc     ptn   ptn   sg13_lv_pmos w=300u  l=0.5u ng=30   $ cascode half, as Xpcp
+Xpcp   OUTP    vpc     ptp   ptp   sg13_lv_pmos w=600u  l=0.5u ng=60   $ 0.25 uA/um, saturated at the top of the swing
+Xpcn   OUTN    vpc     ptn   ptn   sg13_lv_pmos w=600u  l=0.5u ng=60   $ cascode half, as Xpcp
 
 * booster cascode gate, replica of the booster load stack
 * Xm8b runs at half the density of Xb6p, which puts the mirror output

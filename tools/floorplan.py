@@ -25,7 +25,7 @@ SUPPLIES = {"VDD", "VSS"}
 PLACEMENT = {
     "cdac":                (0.0,     0.0,   False),
     "sampling_switch":     (0.0,   -130.0,  True),
-    "residue_amp_core":    (-185.0,   0.0,  False),
+    "residue_amp_core":    (-240.0,   0.0,  False),
     "residue_amp_network": (-115.0, -110.0, True),
     "residue_amp_phases":  (-115.0, -145.0, False),
     "comparator":          (-171.0,  -90.0, False),

@@ -202,6 +202,10 @@ driven by the same sequencer RTL and run in Icarus. It holds these equations.
   f(T) / f(T_char), where f is the settled share of a step after a slew at the
   measured rate and an exponential with the measured time constant, T the AMPLIFY
   time of the run and T_char that of the characterisation.
+- Resample: RESAMPLE does not carry the bottom plates the whole way from their code
+  levels to the amplifier outputs, so the DAC holds k (V_DAC(D1, 1) - V_DAC(32, 1))
+  more than the transfer gives, with k_low below mid-scale and k_high above, each
+  measured at its end of the coarse range (D1 = 0 and 63).
 - Fine search: the same comparison with the held output in place of the input.
 - SHIFT, the code combination D = 16 D1 + D2 - 24 and the clipping come from the
   sequencer RTL itself.
@@ -235,8 +239,8 @@ the drawn amplifier is its extraction. Table 3 lists the block runs.
      - bit weights, top-plate share, reference levels under the IP's load
      - 13 s
    * - benches/char/amp_char.sp
-     - transfer at residues of -50, -12.5, +12.5 and +50 mV, time constant, slew rate, RESAMPLE residue at D1 = 0
-     - 61 s fast, 51 s slow
+     - transfer at residues of -50, -12.5, +12.5 and +50 mV, time constant, slew rate, and the charge held after RESAMPLE at D1 = 0 and 63, each read 1.5 ns after RESAMPLE falls
+     - about 100 s (one run on a busy machine)
 
 A mismatch sample draws its own values in each of these decks, so a model sample
 carries every block's mismatch, although the draws differ from those of a

@@ -344,3 +344,83 @@ typical corner, unless the entry names another corner or an extracted layout.
    bit's slice, larger enable gates, doubled gate tiers, and every driver below the
    MSB sized for four units more than its own to carry its plate route. adc_fast at
    tt then gave 0.35 LSB, and x_hold at ss_cold 0.2525 LSB (still listed open).
+
+7 Whole drawn core
+==================
+
+7.1 Offset search stopped on an unresolved comparison
+   In the CI run of commit e55ffff, 8 of the 150 comparator offset searches at
+   ss_hot stopped with no figure. Cause: the search reads each decision at the
+   sequencer's sampling edge, 12.5 ns into the evaluation, and among 1,200
+   comparisons at that corner a few land so close to the offset that the extracted
+   comparator has not resolved them there. Fix: a comparison unresolved at the edge
+   is run again with CLK held low 40 ns longer and read at its end, and one still
+   unresolved then stops the search with no figure. The decision time stays the
+   row of comp_speed. comp_offset at ss_hot on 10 samples then ended every search,
+   with at most one late comparison in a search (3-sigma 3.09 mV).
+
+7.2 Model 2 LSB off at the ends of the range at ss_cold
+   With every cell extracted the model gave 12 and 1011 at -0.78 and +0.78 V at
+   ss_cold, where the transistors gave 10 and 1012. Probes in a copy of adc_fast
+   ruled out the reference levels during the search (span within 1.1 mV of its
+   static value), the sampling gain (bottom plates within 0.11 mV of the pins), the
+   comparator's charge on X (under 0.1 mV on the held value) and X's attenuation.
+   Cause: in the fast setting the 50 ns of RESAMPLE leave 16 to 50 mV of the bottom
+   plates' jump from their code levels to the amplifier outputs at ss_cold, because
+   the resample gates conduct weakly near 0.55 V there, and the characterisation
+   read the amplifier output rather than the charge the DAC holds. Fix: the
+   amplifier deck reads the held charge 1.5 ns after RESAMPLE falls, adds a cycle at
+   D1 = 63 beside the one at D1 = 0, and the model takes one share of the code
+   level's distance from mid-scale below the middle and one above. adc_fast at
+   ss_cold then agreed to 0 LSB with a mean of 0, and adc_slow at ff_hot too (it was
+   +0.33 LSB). The characterisation takes about 40 s more.
+
+7.3 Phase edge gaps at the end of SAMPLE
+   x_hold now prints the time from the top switch's gate to each bottom switch's
+   gate, both at the middle of their swing. With the drawn switch the gaps were 1.02
+   to 1.53 ns at tt, 2.17 to 2.74 ns at ss_cold, 0.61 to 0.94 ns at ff_cold and
+   0.97 to 1.39 ns at ff_hot, against a plan of under 1 ns with 0.5 ns of margin for
+   skew. Attempt 1, the bottom_on buffer three times wider for its 84 fF of route,
+   gave 0.76 to 1.21 ns at tt, 1.66 to 2.19 at ss_cold and 0.45 to 0.73 at ff_cold.
+   Attempt 2, with a turn-off delay device 0.45 um wide in addition, gave 0.61 to
+   1.07, 1.34 to 1.87 and 0.36 to 0.65 ns. Cause: the gaps come from inverter
+   delays, which are three times longer at ss_cold than at ff_cold, and the
+   bootstrapped gate on the high input opens about 0.5 ns after the one on the low
+   input, so no fixed delay puts every gap between 0.5 and 1 ns. The drawn switch is
+   kept as it was, since both attempts leave ff_cold under the 0.5 ns margin and the
+   order of every edge holds at every corner.
+
+7.4 CI over its time budget
+   The CI run of commit e55ffff took 68.3 minutes and 388 CPU minutes. A profile of
+   adc_fast at tt on the extraction put 65% of the CPU in the PSP model's
+   evaluation of 947 extracted transistor fingers, 475 of them in the amplifier
+   core, and 85% of the run in the matrix load. Attempts: KLU instead of the sparse
+   solver took 6.5% off with the same codes and is kept; trtol = 20 changed no time
+   step; vntol = 1e-5 with abstol = 1e-10 took 4% off and is not kept. The runs of
+   one CI take about twice as long as the same run alone, because eight of them
+   share the machine. The converter's configuration now runs on eight cores
+   beside the cell configurations' two, so that no core is idle once the cells end.
+
+7.5 Comparator tail charge on the top plates
+   x_hold read 0.2525 LSB of droop at ss_cold with every cell extracted, over its
+   0.25 LSB row. Cause: in reset the tail device is off and TAIL floated, at
+   0.081 V at the first trial after the long reset of SAMPLE and at 0.346 V after
+   six trials, so the input pair's gate charge on X changed over the search.
+   Grounding TAIL with an ideal switch gave 0.079 LSB, the same as with no
+   comparator at all. Fix: an NMOS grounds TAIL whenever the tail is off, and the
+   tail device is twice as wide and the latch NMOS half as long, which also brought
+   the 100 uV decision at ss_hot from 11.0 to 8.68 ns. x_hold then read 0.085 LSB at
+   ss_cold and 0.172 LSB at ff_hot, where the droop comes from the other cells on X
+   (0.209 LSB with the comparator taken out).
+   Attempts not kept: an input pair of 8 um took the 3-sigma offset to 7.10 mV at tt,
+   close to the 8 mV target, for no gain in droop once TAIL was grounded; grounding
+   TAIL only while EN is low gave 0.238 LSB at ff_hot; tying the pair's body to VDD
+   gave 0.176 LSB there.
+
+7.6 Offset from unequal pair spines
+   With the resized comparator drawn, the nominal offset of the extraction was
+   -0.18 mV and comp_speed could not find its 100 uV decision at ss_hot. Cause:
+   0.05 fF more on DA than on DB, about 3 mV of offset per fF, because the pair's
+   spines ended a track pitch apart and the common-centroid row gives DA and DB
+   unlike surroundings. Fix: each spine is drawn over the span of its mirror
+   image, with DB below DA, which brought the nominal offset to 0.004 mV.

@@ -81,10 +81,10 @@ charge that leaks off them at ff_hot within 0.25 LSB.
 model/donestep_model.sv is a real-number SystemVerilog model of the analog core,
 run in Icarus with the sequencer RTL. It holds the charge equations of the DAC with
 its measured bit weights and reference levels, the comparator's offset and noise,
-and the residue amplifier's measured transfer, time constant, slew rate and
-RESAMPLE residue, and
-takes every parameter from short block runs that the calling bench makes at its own
-corner and sample (donestep/characterise.py, about 80 CPU seconds). The bench
+and the residue amplifier's measured transfer, time constant, slew rate and the
+share of the bottom plates' jump that RESAMPLE leaves at each end of the coarse
+range, and takes every parameter from short block runs that the calling bench makes at its own
+corner and sample (donestep/characterise.py, about two CPU minutes). The bench
 `model` prints the SNDR of a 4096-conversion coherent sine at 995.6 kHz, adc_fast
 and adc_slow print the largest difference between the model's codes and their own
 at their DC inputs, and logic_bench checks the sequencer around the model with ideal

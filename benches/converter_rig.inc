@@ -52,8 +52,8 @@ Aseqout [d_track d_resample d_amplify d_hold d_en d_shift d_fast_q
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 * Trapezoidal integration at reltol 1e-3 gave the same codes as reltol 1e-4 in
-* adc_fast at tt, at 56% of the CPU time. KLU gave the same codes again at 93%.
-.options method=trap reltol=1e-3 num_threads=1 klu
+* adc_fast at tt, at 56% of the CPU time.
+.options method=trap reltol=1e-3 num_threads=1
 .save v(track) v(valid) v(vinp) v(vinn) v(vdd) v(vrefp) v(vrefn) v(ibias)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 + i(vvdd) i(vvrefp) i(vvrefn)

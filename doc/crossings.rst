@@ -120,9 +120,57 @@ Two crossings miss the project's X range row. In the coarse search of a 0.80 V
 input X falls to -0.184 V at fs_cold_high and to -0.162 V at fs_hot_high, both
 at 1.32 V, where the limit is -0.15 V. The same runs give a droop of 0.024 and
 0.075 LSB, well inside the charge budget, so the leakage that the range row
-guards against stays small there. The miss has not been mended and is listed in
-signoff/pending as crossings:x_hold_range. Every other figure holds at every
-crossing.
+guards against stays small there. Every other figure holds at every
+crossing. Section 2.1 gives the same benches on the drawn core, where the row
+holds.
+
+2.1 On the drawn core
+---------------------
+
+x_hold and dac_step were run again at the thirteen crossings with every analog
+cell extracted (`signoff sim crossings/crossings.toml x_hold dac_step`, two
+cores). x_hold was run on commit dff6100, with the comparator that grounds its
+tail node in reset, and dac_step on commit 3616cdc, before that change, since
+the comparator bears only on the droop. Table 2 gives the figures.
+
+.. list-table:: Table 2. X at the crossings, every cell extracted
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - At
+     - Range over the thirteen corners
+   * - x_hold droop_lsb
+     - at most 0.25 LSB
+     - 0.191 LSB
+     - ff_hot_high
+     - 0.004 to 0.191 LSB
+   * - x_hold x_min_v
+     - at least -0.15 V
+     - -0.098 V
+     - fs_cold_high
+     - -0.098 to -0.046 V
+   * - dac_step x_min_v
+     - plan -0.05 V
+     - -0.103 V
+     - fs_cold_high
+     - -0.103 to -0.048 V
+   * - dac_step x_max_v
+     - plan 0.75 V
+     - 0.811 V
+     - sf_cold_low
+     - 0.726 to 0.811 V
+   * - x_hold edge gaps, top switch to bottom switches
+     - plan 0.5 to 1 ns
+     - 0.64 to 2.56 ns
+     - ff_hot_high, ss_cold_bcs
+     - 0.64 to 2.56 ns
+
+The project's X range row now holds at every crossing; on the schematic DAC it
+had missed at fs_cold_high (-0.184 V). X still leaves the plan's range of -0.05
+to 0.75 V by up to 53 mV below and 61 mV above, and the edge gaps leave the plan's
+window at the slow crossings, both listed in signoff/pending with the reasons.
 
 3 Phase skew between cells
 ==========================

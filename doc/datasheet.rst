@@ -334,9 +334,9 @@ it. Table 6a gives the cells, their sizes and the matching that each is drawn fo
      - Size (um)
      - Matching and shielding
    * - residue_amp_core
-     - 170.98 x 223.72
+     - 226.24 x 223.72
      - input pair as a common centroid with dummies, sinks, CMFB devices and loads
-       interdigitated
+       interdigitated, each PMOS cascode in two halves with a well tie between
    * - residue_amp_network
      - 107.40 x 93.78
      - C_F as one array of eight units with the sides interleaved inside a ring of
@@ -351,18 +351,18 @@ it. Table 6a gives the cells, their sizes and the matching that each is drawn fo
        on its own column chains between grounded TopMetal1 strips, bottom-plate
        lines under a grounded Metal4 plane, each bit's logic beside its drivers
    * - comparator
-     - 50.66 x 75.55
+     - 52.44 x 77.15
      - input pair as a common centroid with three dummies, every row mirrored
        about the centre line, each differential pair on adjacent tracks between
-       grounded shields
+       grounded shields, each pair's spines drawn over their mirror images' span
    * - sampling_switch
      - 162.10 x 114.10
      - p and n halves mirrored, bit switches in order at the bottom-plate edge,
        X beside them between grounded shields, bootstrap generators beside their
        switches, the boosted NMOS in isolated p-wells
 
-The extracted figures of table 6b come from the nominal extraction (signoff
-extract and the benches named) of this landing's cells.
+The extracted figures of table 6b come from the nominal extraction of this
+landing's cells, in single runs of the benches named at the five corners.
 
 .. list-table:: Table 6b. Budgets on the extraction
    :header-rows: 1
@@ -373,11 +373,11 @@ extract and the benches named) of this landing's cells.
      - Source
    * - largest bit-weight error before mismatch
      - 0.1 LSB
-     - 0.079 LSB at tt, 0.093 LSB at ff_hot (the spare)
+     - 0.051 LSB at tt, 0.059 LSB at ff_hot
      - dac_weights in signoff/cdac.toml
    * - X capacitance beyond its own units, of C_DAC
      - 10%
-     - 9.44% at ff_cold and ff_hot, including each unit's 0.64 fF fringe
+     - 9.44% at ff_cold, including each unit's 0.64 fF fringe
      - dac_weights
    * - XP against XN
      - 1%
@@ -389,7 +389,8 @@ extract and the benches named) of this landing's cells.
      - build/extracted netlists
    * - comparator nominal offset
      - 1 mV
-     - -0.125 mV at the five corners (the search's resolution)
+     - 0.004 mV at tt and ss_hot (a search to 1 uV), 0.125 mV in the bench's
+       search to 0.25 mV
      - comp_offset without samples
    * - OUTP, OUTN, SETB, RSTB to INP and INN
      - 0.1 fF each
@@ -397,8 +398,12 @@ extract and the benches named) of this landing's cells.
      - build/extracted/comparator.spice
    * - comparator decision for 100 uV at ss_hot
      - 10 ns (plan)
-     - 11.0 ns (6.1 ns on the schematic), open
+     - 8.68 ns (tt 5.60, ss_cold 7.54, ff_cold 3.71, ff_hot 6.22 ns)
      - comp_speed
+   * - amplifier gain over +-0.41 V of output
+     - 66 dB (plan)
+     - 66.94 dB at ss_hot, 67.13 dB at ff_hot, 72.07 to 75.43 dB elsewhere
+     - amp_swing
 
 Until the top level is drawn, the routes between the cells are the estimates of
 spice/donestep_routes.spice, taken from the floorplan of tools/floorplan.py at

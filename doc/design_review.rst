@@ -397,8 +397,10 @@ from the landing, rows 43 to 47 from the reading.
        a negative one.
      - serious
      - adc_fast and adc_slow print the signed mean of model less transistor codes
-       beside the agreement figure. The missing term is still open (section 10 of
-       the datasheet and signoff/pending).
+       beside the agreement figure. The missing term was what RESAMPLE leaves of the
+       bottom plates' jump at the ends of the coarse range; the characterisation now
+       reads the charge the DAC holds at D1 = 0 and 63, and the model takes a share
+       for each side (doc/failures.rst 7.2).
      - agreement_fast and agreement_slow, model_mean_difference_lsb beside
    * - 42
      - CI took 41.5 minutes and 298 CPU minutes before three more cells were drawn.
@@ -443,5 +445,7 @@ from the landing, rows 43 to 47 from the reading.
        about 330 CPU minutes by estimate.
      - moderate
      - The timed extracted adc_fast sets the figure, and what does not fit is
-       recorded as missed.
+       recorded as missed. A profile puts 65% of a converter run in the PSP
+       evaluation of the extracted fingers; KLU is used and the converter's
+       configuration runs on eight cores (doc/failures.rst 7.4).
      - CI time, README CPU table, signoff/pending

@@ -395,8 +395,11 @@ typical corner, unless the entry names another corner or an extracted layout.
    adc_fast at tt on the extraction put 65% of the CPU in the PSP model's
    evaluation of 947 extracted transistor fingers, 475 of them in the amplifier
    core, and 85% of the run in the matrix load. Attempts: KLU instead of the sparse
-   solver took 6.5% off with the same codes and is kept; trtol = 20 changed no time
-   step; vntol = 1e-5 with abstol = 1e-10 took 4% off and is not kept. The runs of
+   solver took 6.5% off with the same codes at tt, but in the next CI run the
+   operating point of every whole-converter deck at ff_cold failed on a singular
+   matrix at the middle node of the top switch's off stack, so KLU was taken out
+   again; trtol = 20 changed no time step; vntol = 1e-5 with abstol = 1e-10 took
+   4% off and is not kept. The runs of
    one CI take about twice as long as the same run alone, because eight of them
    share the machine. The converter's configuration now runs on eight cores
    beside the cell configurations' two, so that no core is idle once the cells end.

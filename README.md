@@ -51,7 +51,8 @@ Table 1 lists the files of each block.
 
 The floorplan below places the drawn cells as tools/floorplan.py does. The
 routes between the cells are estimated from it at 0.2 fF/um and entered in
-spice/donestep_core.spice and spice/residue_amp.spice. X runs between grounded
+spice/donestep_routes.spice, which the analog top includes, and in
+spice/residue_amp.spice. X runs between grounded
 shields, so no coupling to another net is entered.
 
 ![Floorplan of the drawn cells](doc/plots/floorplan.png)
@@ -171,7 +172,7 @@ configuration does (which gave 15.549 and 0.537 LSB for the same rows).
 the co-simulated benches, runs the measurement tests with pytest, runs `signoff
 run` on every configuration in signoff/, and prints signoff/pending. The
 configurations of the drawn cells run one after another on two cores beside the
-converter's on six. `.ci/run` installs what the project needs and calls `make
+converter's on eight. `.ci/run` installs what the project needs and calls `make
 test`. `make layout` draws every analog leaf cell into build/layout; the GDS is
 never committed. `make demo` draws the cells and runs adc_fast at the typical
 corner without mismatch samples.

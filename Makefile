@@ -42,8 +42,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn cells' own configurations run one after another on two cores,
-# beside the converter's on eight, and their logs are printed when all end.
-# The cells end about halfway through, and the converter then has every core.
+# beside the converter's on six, and their logs are printed when all end.
+# Eight converter runs beside the cells made every run slower and took the
+# CPU time from 388 to 580 minutes.
 MAIN_CONFIG := signoff/donestep_adc.toml
 CELL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
@@ -55,7 +56,7 @@ signoff: rtl layout
 	    echo $$? > build/logs/$$name.status; \
 	done ) & cells=$$!; \
 	status=0; echo "== signoff run $(MAIN_CONFIG)"; \
-	signoff run -j 8 $(MAIN_CONFIG) || status=1; \
+	signoff run -j 6 $(MAIN_CONFIG) || status=1; \
 	wait $$cells; \
 	for config in $(CELL_CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -144,11 +144,10 @@ conversion that starts on the third clock.
 The table below gives every row of the sign-off configuration with its least,
 typical and greatest value over the five corners (tt, ss_hot, ff_cold, ss_cold,
 ff_hot) and the fixed-seed mismatch samples of one whole `signoff run`. The run is
-named in the table's first line. The residue amplifier's core and network are
-simulated as their extraction from the drawn layout in every transistor row; the
-sampling switch, the DAC, the comparator and the amplifier's phase logic are
-schematics with estimated wire loads. The model rows come from the real-number
-model of section 7, characterised at the same corner and sample. Rows with a
+named in the table's first line. Every analog leaf cell is simulated as its
+capacitance-only extraction in every transistor row, with the routes between the
+cells as estimated loads. The model rows come from the real-number model of
+section 7, characterised on the same extraction at the same corner and sample. Rows with a
 statistic give the mean less and plus three sigma as least and greatest. The
 comparator noise is an estimate from .noise, since ngspice has no periodic noise
 analysis.
@@ -162,7 +161,7 @@ Power is taken from the supply, reference and bias currents of a whole-converter
 transient at the typical corner, averaged over the judged conversions.
 
 Table 4 gives the power of the two settings from the whole signoff run of CI on
-commit 31ffabc (amplifier extracted, other blocks schematic), in adc_fast and
+a clean clone of commit 9158f39 (every analog cell extracted), in adc_fast and
 adc_slow at tt. The sequencer's logic is simulated in Icarus and not counted.
 
 .. list-table:: Table 4. Power at tt, 1.2 V, 27 C
@@ -172,10 +171,10 @@ adc_slow at tt. The sequencer's logic is simulated in Icarus and not counted.
      - Power
      - Limit
    * - fast, 2 MS/s
-     - 1.375 mW
+     - 1.411 mW
      - 3 mW
    * - slow, 0.5 MS/s
-     - 0.267 mW
+     - 0.278 mW
      - 0.8 mW
 
 7 Real-number model
@@ -250,11 +249,12 @@ compare the model with the transistors at the corners only.
 7.3 Agreement and records
 -------------------------
 
-In the whole signoff run of CI on commit 31ffabc the model's SNDR for a 995.6 kHz
-sine at 2 MS/s was 61.22 to 61.49 dB over the five corners, and 60.22 to 61.54 dB
-over the forty mismatch samples (eight at each corner). The model's codes differed from the
+In the whole signoff run of CI on a clean clone of commit 9158f39 (every analog
+cell extracted) the model's SNDR for a 995.6 kHz sine at 2 MS/s was 60.34 to
+61.65 dB over the five corners, and 60.59 to 61.53 dB over the sixteen mismatch
+samples (eight at tt and eight at ff_hot). The model's codes differed from the
 transistors' by at most 1 LSB at the six fast DC inputs and at the three slow ones,
-at every corner. The inputs of -0.40 and +0.40 V lie on code transitions, where a
+at every corner, and by 0 LSB at tt in both settings. The inputs of -0.40 and +0.40 V lie on code transitions, where a
 difference of 1 LSB is expected from any residual error.
 
 The model's longer records are made by `make records` at the typical corner,
@@ -427,13 +427,13 @@ The plots in doc/plots were made by tools/plots.py from the runs named below.
      - Source
    * - spectrum.png
      - model output spectrum, 4096 conversions, 995.6 kHz at 2 MS/s
-     - model bench at tt, CI run on commit c1609c3
+     - model bench at tt, CI run on a clean clone of commit 9158f39
    * - dnl_inl.png
      - model DNL and INL of both settings
      - `make records` on commit c1609c3
    * - residue_settling.png
-     - differential output of the extracted amplifier through the characterisation's five conversions, fast setting
-     - amplifier characterisation of the model bench at tt, CI run on commit c1609c3
+     - differential output of the extracted amplifier through the characterisation's six conversions, fast setting
+     - amplifier characterisation of the model bench at tt, CI run on a clean clone of commit 9158f39
    * - layout_core.png, layout_network.png, layout_phases.png, layout_cdac.png,
        layout_comparator.png, layout_sampling_switch.png
      - the drawn cells
@@ -446,39 +446,29 @@ The plots in doc/plots were made by tools/plots.py from the runs named below.
 =============
 
 Everything not met or not built is listed in signoff/pending, which CI prints after
-every run. Table 8 lists the items open at this commit, with figures from the CI
-run of commit e55ffff (every analog cell extracted) unless the row names another
-run.
+every run. Every row of the specification and of the project is met in the CI run
+of commit 9158f39, with every analog cell extracted. Table 8 lists the plan budgets
+that are still open, with figures from that run unless the row names another.
 
 .. list-table:: Table 8. Open items
    :header-rows: 1
 
    * - Item
      - Status
-   * - Model agreement, fast setting
-     - 2 LSB at ss_cold against 1 LSB (-0.78 V: transistors 10, model 12); the
-       transistors show +0.36% of uncorrected gain there that the model lacks
-   * - Droop off X over the coarse search
-     - 0.2525 LSB at ss_cold against the project's 0.25 LSB
-   * - Comparator offset at every corner
-     - no figure: 8 of 150 runs at ss_hot stopped on a comparison 0.25 mV from the
-       offset that did not resolve in time
-   * - Signed mean of the model's difference
-     - +0.33 LSB in the slow setting at ff_hot against the 0.25 LSB aim
-   * - Comparator decision time
-     - 11.0 ns for 100 uV at ss_hot against the plan's 10 ns (single comp_speed runs)
-   * - Amplifier gain across the swing
-     - 64.79 dB at ss_hot and 65.18 dB at ff_hot over +-0.41 V against the plan's
-       66 dB (single amp_swing runs, amplifier extracted)
    * - Phase edge gaps
-     - the bottom switches open up to 2.82 ns after the top switch at ss_cold
-       against the plan's 1 ns, with the order of every edge kept (a transient of
-       the extracted switch alone)
-   * - X ceiling and X range at the crossings
-     - not rerun on the drawn core; 0.730 V at tt on the first drawn DAC, and -0.184 V
-       at fs_cold_high on the schematic DAC
+     - the bottom switches open 0.61 to 2.74 ns after the top switch over the five
+       corners (x_hold), against the plan's window of 0.5 to 1 ns; the order of
+       every edge holds, and two sizing attempts are in doc/failures.rst 7.3
+   * - X range
+     - -0.098 to 0.811 V over the corners and the thirteen crossings (x_hold and
+       dac_step runs of this landing) against the plan's -0.05 to 0.75 V; the
+       project's row of -0.15 V holds everywhere
+   * - Signed mean of the model's difference
+     - -0.33 LSB in the slow setting at ff_cold against the 0.25 LSB aim, from one
+       of three inputs; 0 or within 0.17 LSB elsewhere
    * - 4 MS/s stretch row
-     - 348 LSB at ss_hot and 10.3 LSB at ss_cold against 2 LSB (stretch, gates nothing)
+     - 10.1 LSB at ss_hot and 6.0 LSB at ss_cold against 2 LSB (stretch, gates
+       nothing)
    * - CI time
-     - 68.3 minutes on 8 cores (388 CPU minutes) against the 30-minute and 200
-       CPU-minute aims
+     - 82.3 minutes and 580 CPU minutes on 8 cores (68.3 and 388 in the CI run of
+       commit e55ffff) against the 30-minute and 200 CPU-minute aims

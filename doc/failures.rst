@@ -427,3 +427,13 @@ typical corner, unless the entry names another corner or an extracted layout.
    spines ended a track pitch apart and the common-centroid row gives DA and DB
    unlike surroundings. Fix: each spine is drawn over the span of its mirror
    image, with DB below DA, which brought the nominal offset to 0.004 mV.
+
+7.7 adc_sine timed out in a loaded CI run
+   In the CI run of commit 9158f39 the sampling_switch configuration ended SIGNOFF
+   FAIL because its adc_sine at tt had not finished after 30 minutes. Cause: the
+   converter's configuration ran on eight cores beside the cell configurations'
+   two, and a demo ran beside them for 20 minutes, so every run was slowed (580 CPU
+   minutes against 388 on six cores) and the 28-minute sine run of the converter's
+   configuration left no margin for the same run in the cell configuration. Fix:
+   the converter's configuration is back on six cores, and adc_sine has a 60-minute
+   time-out in both configurations.

@@ -198,7 +198,7 @@ def plot_settling(folder, out):
     axes.set_xlim(time[0] * 1e9, time[-1] * 1e9)
     axes.set_xlabel("Time (ns)")
     axes.set_ylabel("AOP - AON (V)")
-    axes.set_title("Residue amplifier output, amplify and resample cycles of the characterisation")
+    axes.set_title("Residue amplifier output through the characterisation", fontsize=10)
     axes.grid(True, linewidth=0.3)
     fig.tight_layout()
     return save(fig, os.path.join(out, "residue_settling.png"))

@@ -94,77 +94,75 @@ parameters. The equations and the records are in doc/datasheet.rst.
 ## 4 Results
 
 Table 3 is the table that signoff wrote (spec/table.md) in the whole `signoff run`
-of CI on a clean clone of commit e55ffff, copied unchanged. Every analog leaf cell
+of CI on a clean clone of commit 9158f39, copied unchanged. Every analog leaf cell
 is drawn, and every transistor row simulates the capacitance-only extraction of
 every cell that its bench instantiates, with the routes between the cells as
 estimated loads. The model rows come from the real-number model, characterised at
-the same corner on the extracted cells. The verdict of donestep_adc in that run was
-SIGNOFF FAIL. Two rows missed (agreement_fast, 2 LSB at ss_cold, and x_hold_droop,
-0.2525 LSB at ss_cold), one row had no figure (comparator_offset_corners, 8 of 150
-runs at ss_hot unresolved), and the planted fault sink_halves_unequal did not
-build because two drawings loaded the kit's PCells at once. The three rows now
-stand in signoff/pending, and the kit is loaded in a private temporary folder
-since. The four cell configurations ended SIGNOFF PASS in the same run.
+the same corner on the extracted cells. donestep_adc ended SIGNOFF PASS in that
+run, with its three planted faults caught, and so did cdac, comparator and
+residue_amp.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| six DC inputs, fast setting, end-point gain and offset corrected, no trim | at most 2 | 0.9209 | LSB | ss_cold | 0.3459 | 0.9209 | met |
-| three DC inputs, slow setting, end-point gain and offset corrected, no trim | at most 2 | 0.5789 | LSB | tt | 0.4211 | 0.5789 | met |
-| near-Nyquist sine at 2 MS/s on transistors, error after a sine fit | at most 2 | 0.5365 | LSB | tt | 0.5365 | 0.5365 | met |
-| power in the fast setting, from a transient | at most 3 | 1.4079 | mW | tt | 1.4079 | 1.4079 | met |
-| power in the slow setting, from a transient | at most 0.8 | 0.277 | mW | tt | 0.277 | 0.277 | met |
-| the six fast-setting DC inputs converted at 4 MS/s | at most 2 | 348.43 | LSB | ss_hot | 0.2 | 348.43 | missed (stretch) |
-| residue gain, fast setting, 16 within 3% | at least 15.52, at most 16.48 | 15.549 |  | ss_cold fast=1 | 15.549 | 15.92 | met |
-| residue gain, slow setting, 16 within 3% | at least 15.52, at most 16.48 | 15.912 |  | ss_hot fast=0 | 15.912 | 15.97 | met |
-| settling to 1% of the final residue, fast setting | at most 125 | 78.08 | ns | ss_hot fast=1 | 42.64 | 78.08 | met |
-| differential loop phase margin, fast setting | at least 60 | 90.163 | deg | ff_hot fast=1 | 90.163 | 95.689 | met |
-| differential loop phase margin, slow setting | at least 60 | 88.552 | deg | ff_hot fast=0 | 88.552 | 89.879 | met |
-| common-mode loop phase margin, fast setting | at least 50 | 58.383 | deg | ss_cold fast=1 | 58.383 | 71.725 | met |
-| common-mode loop phase margin, slow setting | at least 50 | 78.073 | deg | ss_cold fast=0 | 78.073 | 93.378 | met |
+| six DC inputs, fast setting, end-point gain and offset corrected, no trim | at most 2 | 0.3468 | LSB | ss_hot | 0.197 | 0.3468 | met |
+| three DC inputs, slow setting, end-point gain and offset corrected, no trim | at most 2 | 0.5788 | LSB | tt | 0.4211 | 0.5788 | met |
+| near-Nyquist sine at 2 MS/s on transistors, error after a sine fit | at most 2 | 0.724 | LSB | tt | 0.724 | 0.724 | met |
+| power in the fast setting, from a transient | at most 3 | 1.411 | mW | tt | 1.411 | 1.411 | met |
+| power in the slow setting, from a transient | at most 0.8 | 0.2779 | mW | tt | 0.2779 | 0.2779 | met |
+| the six fast-setting DC inputs converted at 4 MS/s | at most 2 | 10.079 | LSB | ss_hot | 0.2 | 10.079 | missed (stretch) |
+| residue gain, fast setting, 16 within 3% | at least 15.52, at most 16.48 | 15.545 |  | ss_cold fast=1 | 15.545 | 15.927 | met |
+| residue gain, slow setting, 16 within 3% | at least 15.52, at most 16.48 | 15.904 |  | ss_hot fast=0 | 15.904 | 15.972 | met |
+| settling to 1% of the final residue, fast setting | at most 125 | 80.34 | ns | ss_hot fast=1 | 45.68 | 80.34 | met |
+| differential loop phase margin, fast setting | at least 60 | 89.748 | deg | ff_hot fast=1 | 89.748 | 94.993 | met |
+| differential loop phase margin, slow setting | at least 60 | 88.396 | deg | ff_hot fast=0 | 88.396 | 89.663 | met |
+| common-mode loop phase margin, fast setting | at least 50 | 60.764 | deg | ss_cold fast=1 | 60.764 | 73.388 | met |
+| common-mode loop phase margin, slow setting | at least 50 | 80.663 | deg | ss_cold fast=0 | 80.663 | 94.765 | met |
 | index of the first conversion within 2 LSB of its settled code after a supply ramp | at most 2 | 1 |  | tt | 1 | 1 | met |
-| input-referred rms noise, an estimate from .noise | at most 1.5 | 0.24819 | mV | ff_hot | 0.1674 | 0.24819 | met |
-| input offset under mismatch, untrimmed, mean plus and minus 3 sigma | at least -15, at most 15 | -3.1452 | mV | tt, 3sigma of 30 samples | -3.1452 | 2.7285 | met |
-| model SNDR, near-Nyquist input at 2 MS/s | at least 56 | 61.37 | dB | ff_hot | 61.37 | 61.617 | met |
-| model SNDR with every block's mismatch drawn, near-Nyquist input at 2 MS/s | at least 56 | 61.146 | dB | tt sample 8 | 61.146 | 61.563 | met |
-| model SNDR, near-Nyquist input at 2 MS/s | at least 59 | 61.37 | dB | ff_hot | 61.37 | 61.617 | met (stretch) |
-| largest difference of model and transistor codes at the fast DC inputs | at most 1 | 2 | LSB | ss_cold | 1 | 2 | missed |
-| largest difference of model and transistor codes at the slow DC inputs | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met |
+| input-referred rms noise, an estimate from .noise | at most 1.5 | 0.22394 | mV | ff_hot | 0.15435 | 0.22394 | met |
+| input offset under mismatch, untrimmed, mean plus and minus 3 sigma | at least -15, at most 15 | 5.792 | mV | tt, 3sigma of 30 samples | -5.242 | 5.792 | met |
+| model SNDR, near-Nyquist input at 2 MS/s | at least 56 | 60.342 | dB | ss_cold | 60.342 | 61.654 | met |
+| model SNDR with every block's mismatch drawn, near-Nyquist input at 2 MS/s | at least 56 | 60.591 | dB | tt sample 8 | 60.591 | 61.528 | met |
+| model SNDR, near-Nyquist input at 2 MS/s | at least 59 | 60.342 | dB | ss_cold | 60.342 | 61.654 | met (stretch) |
+| largest difference of model and transistor codes at the fast DC inputs | at most 1 | 1 | LSB | ss_hot | 0 | 1 | met |
+| largest difference of model and transistor codes at the slow DC inputs | at most 1 | 1 | LSB | ff_cold | 0 | 1 | met |
 | self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 3.4626 | ns | tt | 3.4626 | 3.4626 | met |
 | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | met |
 | violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| residue gain for residues of 25.5 mV, the coarse error the redundancy must absorb | at least 15.52, at most 16.48 | 15.655 |  | ss_hot fast=1 | 15.655 | 15.97 | met |
-| input offset under mismatch at every corner, mean plus and minus 3 sigma | at least -15, at most 15 |  | mV |  |  |  | not measured |
-| six fast DC inputs on four fixed-seed mismatch samples, every sample within the limit | at most 2 | 0.8251 | LSB | tt sample 1 | 0.3462 | 0.8251 | met |
-| residue amplifier input-referred offset under mismatch, mean plus and minus 3 sigma | at least -4, at most 4 | 2.0288 | mV | tt fast=1 quick=1, 3sigma of 12 samples | -1.8469 | 2.0288 | met |
-| charge lost off the top plates over the coarse search of +-0.80 V | at most 0.25 | 0.25248 | LSB | ss_cold | 0.022656 | 0.25248 | missed |
-| lowest top-plate level through the coarse search of +-0.80 V | at least -0.15 | -0.069523 | V | ff_cold | -0.069523 | -0.047893 | met |
-| largest bit-weight error of the DAC from top-plate charge steps, eight fixed-seed samples | at most 0.5 | 0.18437 | LSB | tt sample 8 | 0.099079 | 0.18437 | met |
+| residue gain for residues of 25.5 mV, the coarse error the redundancy must absorb | at least 15.52, at most 16.48 | 15.648 |  | ss_hot fast=1 | 15.648 | 15.971 | met |
+| input offset under mismatch at every corner, mean plus and minus 3 sigma | at least -15, at most 15 | 7.0797 | mV | ff_hot, 3sigma of 30 samples | -6.5297 | 7.0797 | met |
+| six fast DC inputs on four fixed-seed mismatch samples, every sample within the limit | at most 2 | 0.6538 | LSB | tt sample 2 | 0.3462 | 0.6538 | met |
+| residue amplifier input-referred offset under mismatch, mean plus and minus 3 sigma | at least -4, at most 4 | -1.9622 | mV | tt fast=1 quick=1, 3sigma of 12 samples | -1.9622 | 1.8433 | met |
+| charge lost off the top plates over the coarse search of +-0.80 V | at most 0.25 | 0.17191 | LSB | ff_hot | 0.017078 | 0.17191 | met |
+| lowest top-plate level through the coarse search of +-0.80 V | at least -0.15 | -0.069704 | V | ff_cold | -0.069704 | -0.048011 | met |
+| largest bit-weight error of the DAC from top-plate charge steps, eight fixed-seed samples | at most 0.5 | 0.20624 | LSB | tt sample 8 | 0.078638 | 0.20624 | met |
 | device voltages beyond the kit's lv limits with SWSOA on, waived main-switch gate-to-bulk excluded | at most 0 | 0 |  | tt | 0 | 0 | met |
-| model SNDR near Nyquist at 2 MS/s, eight fixed-seed samples of every block's mismatch at the leakage corner | at least 56 | 60.938 | dB | ff_hot sample 6 | 60.938 | 61.563 | met |
+| model SNDR near Nyquist at 2 MS/s, eight fixed-seed samples of every block's mismatch at the leakage corner | at least 56 | 60.591 | dB | tt sample 8 | 60.591 | 61.528 | met |
 
-The 4 MS/s stretch row gates nothing and is printed as missed: the conversions at
-80 MHz break down at ss_hot (348 LSB) and ss_cold (10.3 LSB). The extracted
-comparator alone needs 8.9 to 11.0 ns to resolve 100 uV at those corners
-(comp_speed), against a 6.25 ns half clock; the cause was not traced further. adc_fast prints the
-uncorrected gain error, 0.06% at tt. Table 3a gives the rows of the drawn cells'
-own configurations in the same run.
+The 4 MS/s stretch row gates nothing and is printed as missed: at 80 MHz the
+conversions break down at ss_hot (10.1 LSB) and ss_cold (6.0 LSB), where the
+comparator needs 7.5 to 8.7 ns to resolve 100 uV (comp_speed) against a 6.25 ns
+half clock. adc_fast prints the uncorrected gain error, 0.06% at tt. The residue
+gain in the fast setting is 15.545 at ss_cold, 0.16% above its floor. Table 3a
+gives the rows of the drawn cells' own configurations in the same run.
 
 | Configuration | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| cdac | residue gain with the extracted DAC, fast setting | 15.52 to 16.48 | 15.603 | ss_cold | met |
-| cdac | largest bit-weight error before mismatch | at most 0.1 LSB | 0.0928 LSB | ff_hot | met |
+| cdac | residue gain with the extracted DAC, fast setting | 15.52 to 16.48 | 15.545 | ss_cold | met |
+| cdac | largest bit-weight error before mismatch | at most 0.1 LSB | 0.0588 LSB | ff_hot | met |
 | cdac | X load beyond its units, larger side | at most 10% | 9.44% | ff_cold | met |
 | cdac | XP against XN load | at most 1% | 0.296% | ff_hot | met |
-| comparator | offset under mismatch, 3 sigma of 30 samples | -15 to 15 mV | -3.145 mV | tt | met |
-| residue_amp | differential phase margin, both settings | at least 60 deg | 88.55 deg | ff_hot, slow | met |
-| sampling_switch | near-Nyquist sine, error after a sine fit | at most 2 LSB | 1.146 LSB | tt | met |
+| comparator | offset under mismatch, 3 sigma of 30 samples | -15 to 15 mV | 5.792 mV | tt | met |
+| residue_amp | differential phase margin, both settings | at least 60 deg | 88.40 deg | ff_hot, slow | met |
+| sampling_switch | near-Nyquist sine, error after a sine fit | at most 2 LSB | see below | tt | see below |
 
-In that run the cdac configuration simulated the switch and the phase logic, and
-the sampling_switch configuration the DAC and the comparator, as schematics;
-both now list every drawn cell that their benches instantiate, as the converter's
-configuration does (which gave 15.549 and 0.537 LSB for the same rows).
+In that run the sampling_switch configuration ended SIGNOFF FAIL: its adc_sine at
+tt had not finished after 30 minutes, because the converter's configuration ran
+on eight cores beside it and every run was slowed. The converter's own adc_sine at
+tt gave 0.724 LSB in the same run. The converter's configuration is back on six
+cores and adc_sine has a 60-minute time-out; the sampling_switch configuration was
+then run alone on a clean clone of commit 7444799 (section 7).
 
 ## 5 Commands
 
@@ -206,42 +204,45 @@ The project needs the following tools on the machine.
 Each ngspice run is single-threaded. In CI the converter's configuration runs on
 six cores and the four cell configurations one after another on two. Table 4
 gives the time of every bench's runs of donestep_adc in the CI run of commit
-e55ffff, from the times of the files in each run folder (`python3
+9158f39, from the times of the files in each run folder (`python3
 tools/bench_cpu.py`), so it includes the slowing of runs sharing the machine. The
-commands model, adc_fast and adc_slow include their block characterisations. The
-whole CI run took 68.3 minutes and 388 CPU minutes. The cell configurations took
-23.3 (cdac), 7.7 (comparator), 11.0 (residue_amp) and 12.4 (sampling_switch) CPU
-minutes of benches. That is over the 30-minute and 200 CPU-minute aims, because a
-whole-converter run on the extracted core takes about 1.5 times as long as on the
-schematic.
+commands model, adc_fast and adc_slow include their block characterisations. That
+run had the converter's configuration on eight cores beside the cells' two, and
+for its last 20 minutes `make demo` on a fresh clone beside it. It took 82.3
+minutes and 580 CPU minutes, against 68.3 minutes and 388 CPU minutes for the CI
+run of commit e55ffff on six cores, so the eight-core setting was taken back. The
+cell configurations took 27.1 (cdac), 8.6 (comparator) and 11.6 (residue_amp) CPU
+minutes of benches; sampling_switch timed out (section 4). Both runs are over the
+30-minute and 200 CPU-minute aims. A profile of adc_fast at tt puts 65% of its CPU
+in the PSP evaluation of the 947 extracted transistor fingers (doc/failures.rst
+7.4).
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| adc_fast | 9 | 98.5 | 14.7 |
-| adc_slow | 5 | 63.0 | 13.5 |
-| model | 21 | 40.2 | 2.0 |
-| adc_fast4 | 5 | 39.7 | 10.3 |
-| residue | 22 | 32.0 | 2.8 |
-| comp_offset | 150 | 26.9 | 0.2 |
-| startup | 5 | 24.4 | 5.7 |
-| adc_sine | 1 | 19.3 | 19.3 |
-| amp_loop | 10 | 8.9 | 1.8 |
-| dac_weights | 8 | 5.7 | 0.8 |
-| switch_soa | 5 | 3.4 | 0.8 |
-| x_hold | 5 | 3.3 | 0.7 |
-| flow | 1 | 1.8 | 1.8 |
-| comp_noise | 5 | 0.2 | 0.0 |
+| adc_fast | 9 | 141.1 | 19.7 |
+| adc_slow | 5 | 81.9 | 18.6 |
+| model | 21 | 77.8 | 4.7 |
+| adc_fast4 | 5 | 66.0 | 15.8 |
+| residue | 22 | 53.3 | 4.5 |
+| comp_offset | 150 | 45.6 | 0.5 |
+| startup | 5 | 43.5 | 10.1 |
+| adc_sine | 1 | 28.5 | 28.5 |
+| amp_loop | 10 | 11.9 | 1.6 |
+| dac_weights | 8 | 8.2 | 1.2 |
+| x_hold | 5 | 5.5 | 1.2 |
+| switch_soa | 5 | 4.3 | 1.0 |
+| flow | 1 | 3.8 | 3.8 |
+| comp_noise | 5 | 0.2 | 0.1 |
 | logic_bench | 1 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| all | 254 | 367.5 | |
+| all | 254 | 571.6 | |
 
 ## 8 Open items
 
 Everything that is not met, not built or not run yet is listed in signoff/pending,
-which CI prints after every run. At this commit these are the model's agreement
-at ss_cold (2 LSB against 1), the droop off X at ss_cold (0.2525 against 0.25
-LSB), the comparator offset at every corner (no figure at ss_hot), the signed mean
-of the model's difference in the slow setting at ff_hot, the extracted
-comparator's decision time, four plan budgets (gain across the swing, edge gaps, X
-range and the X range at the crossings, which were not rerun on the drawn core)
-and the CI time.
+which CI prints after every run. At this commit these are four plan budgets: the
+gaps between the top and bottom switch edges (up to 2.74 ns at ss_cold against
+1 ns), X's range (-0.098 to 0.811 V over the corners and crossings against -0.05
+to 0.75 V), the signed mean of the model's difference in the slow setting at
+ff_cold (-0.33 LSB against 0.25, one input of three 1 LSB apart), and the CI time
+(82.3 and 68.3 minutes against 30).

@@ -32,7 +32,7 @@ def main():
 
     for setting, (fast, rate) in SETTINGS.items():
         parameters = dict(shared)
-        parameters.update(characterise.amplifier(context, fast))
+        parameters.update(characterise.amplifier(context, fast, shared["vrefp"] - shared["vrefn"]))
 
         # slow ramp over both end codes
         count = args.per_code * 1050

@@ -259,7 +259,8 @@ difference of 1 LSB is expected from any residual error.
 
 The model's longer records are made by `make records` at the typical corner,
 outside CI, with the blocks characterised as in table 3. The figures below come
-from one run on commit c1609c3. DNL and INL are taken by the code-density method
+from one run on commit bf8a767, with every analog cell extracted in the block
+characterisation. DNL and INL are taken by the code-density method
 from a ramp over both end codes with 20 conversions a code (21000 conversions), so
 each DNL value is resolved to 0.05 LSB. Both settings have no missing code.
 
@@ -271,12 +272,12 @@ each DNL value is resolved to 0.05 LSB. Both settings have no missing code.
      - Largest INL, end-point
      - Missing codes
    * - fast, 2 MS/s
-     - 0.30 LSB
-     - 0.21 LSB
+     - 0.20 LSB
+     - 0.16 LSB
      - 0
    * - slow, 0.5 MS/s
-     - 0.25 LSB
-     - 0.26 LSB
+     - 0.20 LSB
+     - 0.12 LSB
      - 0
 
 The SNDR against input frequency in table 6 was taken from coherent records of
@@ -292,29 +293,29 @@ so the records show the converter's static errors and the comparator's noise.
      - Slow input
      - Slow SNDR
    * - 6.35 kHz
-     - 61.51 dB
+     - 61.60 dB
      - 1.59 kHz
-     - 61.55 dB
+     - 61.70 dB
    * - 49.32 kHz
-     - 61.49 dB
+     - 61.63 dB
      - 12.33 kHz
-     - 61.54 dB
+     - 61.70 dB
    * - 199.71 kHz
-     - 61.49 dB
+     - 61.63 dB
      - 49.93 kHz
-     - 61.56 dB
+     - 61.71 dB
    * - 498.54 kHz
-     - 61.48 dB
+     - 61.62 dB
      - 124.63 kHz
-     - 61.57 dB
+     - 61.70 dB
    * - 747.56 kHz
-     - 61.51 dB
+     - 61.63 dB
      - 186.89 kHz
-     - 61.56 dB
+     - 61.70 dB
    * - 995.61 kHz
-     - 61.49 dB
+     - 61.62 dB
      - 248.90 kHz
-     - 61.55 dB
+     - 61.69 dB
 
 
 8 Layout
@@ -430,7 +431,7 @@ The plots in doc/plots were made by tools/plots.py from the runs named below.
      - model bench at tt, CI run on a clean clone of commit 9158f39
    * - dnl_inl.png
      - model DNL and INL of both settings
-     - `make records` on commit c1609c3
+     - `make records` on commit bf8a767
    * - residue_settling.png
      - differential output of the extracted amplifier through the characterisation's six conversions, fast setting
      - amplifier characterisation of the model bench at tt, CI run on a clean clone of commit 9158f39

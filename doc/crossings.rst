@@ -184,9 +184,10 @@ benches/skew.py) with a copy of the analog top (benches/skew_core.inc) in which
 each phase reaches each cell through its own bridge pair, and one line at a time
 arrives 0.5 ns later than the others. Line 0 delays nothing and is the reference.
 
-The results below come from one `make skew` run of this landing (every analog
-cell extracted, routes of spice/donestep_routes.spice), started by hand with
-three cores beside the CI run.
+The results below come from one `make skew` run on commit c9bda95 (every analog
+cell extracted, with the comparator that grounds its tail node in reset and the
+wider amplifier cascodes, routes of spice/donestep_routes.spice), beside a
+separate sign-off run on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +224,9 @@ three cores beside the CI run.
      - 0.346
      - 0.060
      - none
+
+The same run on the previous comparator and amplifier gave the same codes on
+every line.
 
 Every order keeps 0.5 ns of margin at tt: no delayed line moved a code by more
 than one step, and every run stays within the 2 LSB limit. Only tt was run, with

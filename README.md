@@ -155,14 +155,17 @@ gives the rows of the drawn cells' own configurations in the same run.
 | cdac | XP against XN load | at most 1% | 0.296% | ff_hot | met |
 | comparator | offset under mismatch, 3 sigma of 30 samples | -15 to 15 mV | 5.792 mV | tt | met |
 | residue_amp | differential phase margin, both settings | at least 60 deg | 88.40 deg | ff_hot, slow | met |
-| sampling_switch | near-Nyquist sine, error after a sine fit | at most 2 LSB | see below | tt | see below |
+| sampling_switch | near-Nyquist sine, error after a sine fit | at most 2 LSB | 0.724 LSB | tt | met (separate run, below) |
 
 In that run the sampling_switch configuration ended SIGNOFF FAIL: its adc_sine at
 tt had not finished after 30 minutes, because the converter's configuration ran
 on eight cores beside it and every run was slowed. The converter's own adc_sine at
 tt gave 0.724 LSB in the same run. The converter's configuration is back on six
-cores and adc_sine has a 60-minute time-out; the sampling_switch configuration was
-then run alone on a clean clone of commit 7444799 (section 7).
+cores and adc_sine has a 60-minute time-out. The sampling_switch configuration
+was then run alone (`signoff run -j 2 signoff/sampling_switch.toml` after `make rtl
+layout`) on a clean clone of commit 7444799 with an empty HOME, beside `make skew`
+on four cores: SIGNOFF PASS in 21.9 minutes, 0.724 LSB. The whole CI was not run
+again on the last commit.
 
 ## 5 Commands
 

@@ -184,7 +184,7 @@ benches/skew.py) with a copy of the analog top (benches/skew_core.inc) in which
 each phase reaches each cell through its own bridge pair, and one line at a time
 arrives 0.5 ns later than the others. Line 0 delays nothing and is the reference.
 
-The results below come from one `make skew` run on commit c9bda95 (every analog
+The results below come from one `make skew` run on commit 7444799 (every analog
 cell extracted, with the comparator that grounds its tail node in reset and the
 wider amplifier cascodes, routes of spice/donestep_routes.spice), beside a
 separate sign-off run on two cores.

@@ -20,8 +20,10 @@ The charge left on the DAC is then transferred into the 4-unit feedback capacito
 of a fully differential folded-cascode amplifier, so the DAC is the amplifier's
 input capacitor and the residue gain of 16 is a capacitor ratio. The held output
 is resampled onto the same DAC for a 6-bit fine search. The code is
-D = 16 D1 + D2 - 24, clipped to 0..1023, and two redundant bits absorb coarse
-decision errors of up to 1.5 coarse LSB.
+D = 16 D1 + D2 - 24, clipped to 0..1023. The code range covers coarse decision
+errors of up to 1.5 coarse LSB, but the residue amplifier holds its gain only for
+coarse errors of up to about half a coarse LSB (residue_gain_wide at +-25.5 mV).
+Larger coarse errors compress the residue beyond the limits of the gain row.
 
 2 Block diagram
 ===============

@@ -449,3 +449,25 @@ from the landing, rows 43 to 47 from the reading.
        evaluation of the extracted fingers; KLU is used and the converter's
        configuration runs on eight cores (doc/failures.rst 7.4).
      - CI time, README CPU table, signoff/pending
+
+7 Findings on the drawn core
+============================
+
+Each finding below was run on the extracted cells at the corner it names. The
+table gives the case, its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - Residues 1.2 coarse LSB outside the step (D1 = 36, ss_hot, fast) came out
+       32 to 39 mV short at the output.
+     - minor
+     - The description claims the amplifier's gain only within half a coarse LSB.
+     - residue_gain_wide

@@ -10,8 +10,11 @@ A 6-bit coarse search on a binary cap_cmim DAC is followed by a charge transfer 
 the residue into the feedback capacitors of a folded-cascode amplifier. The DAC
 itself is the amplifier's input capacitor, so the residue gain of 16 is a capacitor
 ratio (64 units over 4). The held output is resampled onto the same DAC for a 6-bit
-fine search, and the code is D = 16 D1 + D2 - 24, clipped to 0..1023. Two redundant
-bits absorb coarse decision errors of up to 1.5 coarse LSB.
+fine search, and the code is D = 16 D1 + D2 - 24, clipped to 0..1023. The code range
+covers coarse decision errors of up to 1.5 coarse LSB, but the residue amplifier
+holds its gain only for coarse errors of up to about half a coarse LSB
+(residue_gain_wide at +-25.5 mV). Larger coarse errors compress the residue beyond
+the limits of the gain row.
 
 ## 1 Block diagram
 

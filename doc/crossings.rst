@@ -128,10 +128,9 @@ holds.
 ---------------------
 
 x_hold and dac_step were run again at the thirteen crossings with every analog
-cell extracted (`signoff sim crossings/crossings.toml x_hold dac_step`, two
-cores). x_hold was run on commit dff6100, with the comparator that grounds its
-tail node in reset, and dac_step on commit 3616cdc, before that change, since
-the comparator bears only on the droop. Table 2 gives the figures.
+cell extracted (`signoff sim crossings/crossings.toml x_hold dac_step`, six
+cores), on the cells of this landing: the wider resample gates and top-switch
+halves of doc/failures.rst 7.8. Table 2 gives the figures.
 
 .. list-table:: Table 2. X at the crossings, every cell extracted
    :header-rows: 1
@@ -143,33 +142,33 @@ the comparator bears only on the droop. Table 2 gives the figures.
      - Range over the thirteen corners
    * - x_hold droop_lsb
      - at most 0.25 LSB
-     - 0.191 LSB
+     - 0.182 LSB
      - ff_hot_high
-     - 0.004 to 0.191 LSB
+     - 0.004 to 0.182 LSB
    * - x_hold x_min_v
      - at least -0.15 V
-     - -0.098 V
+     - -0.092 V
      - fs_cold_high
-     - -0.098 to -0.046 V
+     - -0.092 to -0.046 V
    * - dac_step x_min_v
      - plan -0.05 V
-     - -0.103 V
+     - -0.097 V
      - fs_cold_high
-     - -0.103 to -0.048 V
+     - -0.097 to -0.049 V
    * - dac_step x_max_v
      - plan 0.75 V
-     - 0.811 V
+     - 0.801 V
      - sf_cold_low
-     - 0.726 to 0.811 V
+     - 0.729 to 0.801 V
    * - x_hold edge gaps, top switch to bottom switches
      - plan 0.5 to 1 ns
-     - 0.64 to 2.56 ns
+     - 0.65 to 2.63 ns
      - ff_hot_high, ss_cold_bcs
-     - 0.64 to 2.56 ns
+     - 0.65 to 2.63 ns
 
-The project's X range row now holds at every crossing; on the schematic DAC it
-had missed at fs_cold_high (-0.184 V). X still leaves the plan's range of -0.05
-to 0.75 V by up to 53 mV below and 61 mV above, and the edge gaps leave the plan's
+The project's X range row holds at every crossing; on the schematic DAC it had
+missed at fs_cold_high (-0.184 V). X still leaves the plan's range of -0.05 to
+0.75 V by up to 47 mV below and 51 mV above, and the edge gaps leave the plan's
 window at the slow crossings, both listed in signoff/pending with the reasons.
 
 3 Phase skew between cells

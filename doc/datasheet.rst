@@ -348,7 +348,7 @@ it. Table 6a gives the cells, their sizes and the matching that each is drawn fo
      - 80.52 x 26.66
      - gates in two rows, each delay's gate load beside it
    * - cdac
-     - 319.94 x 240.26
+     - 319.94 x 247.26
      - both sides' 128 units in one array at 10 um pitch with a dummy ring, each
        bit placed symmetrically about the centre and the spares at the centre, X
        on its own column chains between grounded TopMetal1 strips, bottom-plate
@@ -359,7 +359,7 @@ it. Table 6a gives the cells, their sizes and the matching that each is drawn fo
        about the centre line, each differential pair on adjacent tracks between
        grounded shields, each pair's spines drawn over their mirror images' span
    * - sampling_switch
-     - 162.10 x 114.10
+     - 166.18 x 114.10
      - p and n halves mirrored, bit switches in order at the bottom-plate edge,
        X beside them between grounded shields, bootstrap generators beside their
        switches, the boosted NMOS in isolated p-wells
@@ -459,11 +459,11 @@ that are still open, with figures from that run unless the row names another.
    * - Item
      - Status
    * - Phase edge gaps
-     - the bottom switches open 0.61 to 2.74 ns after the top switch over the five
-       corners (x_hold), against the plan's window of 0.5 to 1 ns; the order of
+     - the bottom switches open 0.62 to 2.82 ns after the top switch over the five
+       corners (x_hold runs of this landing, extracted cells), against the plan's window of 0.5 to 1 ns; the order of
        every edge holds, and two sizing attempts are in doc/failures.rst 7.3
    * - X range
-     - -0.098 to 0.811 V over the corners and the thirteen crossings (x_hold and
+     - -0.097 to 0.801 V over the corners and the thirteen crossings (x_hold and
        dac_step runs of this landing) against the plan's -0.05 to 0.75 V; the
        project's row of -0.15 V holds everywhere
    * - Signed mean of the model's difference

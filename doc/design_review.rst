@@ -446,8 +446,8 @@ from the landing, rows 43 to 47 from the reading.
      - moderate
      - The timed extracted adc_fast sets the figure, and what does not fit is
        recorded as missed. A profile puts 65% of a converter run in the PSP
-       evaluation of the extracted fingers; KLU is used and the converter's
-       configuration runs on eight cores (doc/failures.rst 7.4).
+       evaluation of the extracted fingers; KLU was tried and taken out, and the
+       converter's configuration runs on six cores (doc/failures.rst 7.4, 7.7).
      - CI time, README CPU table, signoff/pending
 
 7 Findings on the drawn core
@@ -471,3 +471,10 @@ table gives the case, its severity, the fix and the run that covers it.
      - minor
      - The description claims the amplifier's gain only within half a coarse LSB.
      - residue_gain_wide
+   * - 49
+     - Residue gain 15.40 at D1 = 1 and 62, ss_cold, fast: RESAMPLE charges the
+       plates through weak resample gates and top switches.
+     - moderate
+     - Resample gates 3x, VTOP half of the top switch 5x as wide (doc/failures.rst
+       7.8).
+     - residue_gain_fast

@@ -437,3 +437,31 @@ typical corner, unless the entry names another corner or an extracted layout.
    configuration left no margin for the same run in the cell configuration. Fix:
    the converter's configuration is back on six cores, and adc_sine has a 60-minute
    time-out in both configurations.
+
+7.8 Residue gain below its floor at the end coarse codes
+   The residue bench held the coarse code at D1 = 32 alone. Run at D1 = 1 and 62
+   as well, it gave 15.403 and 15.398 at ss_cold in the fast setting, against
+   15.545 at D1 = 32 and the floor of 15.52. Cause: in RESAMPLE each bottom plate
+   charges from its code level to the amplifier output through a resample gate and
+   the top switch in series, and at 1.08 V and -40 C both are weak near 0.55 V
+   and 0.3 V. At the end codes nearly every plate of a side starts at one
+   reference, so the outputs lose more of the residue as they recharge the plates
+   (3.1% against 1.7% at mid-scale); the top switch also left X short of VTOP at
+   the end of SAMPLE, which moved the value at the end of AMPLIFY with the code.
+   Attempts, each on the extracted cells with the switch and DAC edited, as gains
+   at D1 = 1 and 32 at ss_cold, fast: resample gates twice as wide, 15.56 and
+   15.67; four times, 15.59 and 15.70; the top switch twice as wide, 15.59 and
+   15.71, but its droop on X at ff_hot rose from 0.172 to 0.247 LSB (1.5 times,
+   0.208; twice as wide and 0.2 um long, 0.46); gates twice as wide with only the
+   VTOP half of the top switch three and five times as wide, 15.72 and 15.79, and
+   15.74 and 15.80, with the droop at ff_hot down to 0.146 and 0.133 LSB. Fix:
+   resample gates three times as wide (1.125 um NMOS and 2.25 um PMOS per unit, in
+   fingers of up to 6 um) with their buffers, and the VTOP half of each top-switch
+   stack five times as wide (20 um) with its buffers. The larger top switch made
+   the resample gates open only 0.03 ns after it at ff_cold and ff_hot, so the
+   delay device that times their release is 0.5 um wide instead of 0.6 um (0.10 ns
+   at ff_cold, 0.17 ns at tt). On the drawn cells the residue bench then gave
+   15.77 at ss_cold and 15.71 at ss_hot, fast, at the lowest of the three codes.
+   x_hold gave a droop of 0.024 to 0.170 LSB over the five corners (0.017 to 0.172
+   before) and edge gaps of 0.62 to 2.82 ns (0.61 to 2.74 before). The DAC is 7 um
+   taller and the switch 4 um wider.

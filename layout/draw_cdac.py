@@ -54,6 +54,12 @@ X_CHAIN     = 1.64
 # Drivers: rows bottom up and the order of the tracks
 # ----------------------------------------------------------------------------
 MAX_FINGER = 2.0
+
+# The resample gates and their buffers take fingers of up to 6 um. Wide
+# fingers conduct better near threshold at ss_cold, and the extraction keeps
+# the device count of the narrower gates that they replaced.
+RESAMPLE_FINGER = 6.0
+RESAMPLE_GATES  = ("resample_on", "resample_gate_p", "resample_delay")
 PIECE_GAP  = 0.5
 WELL_GAP   = 3.4
 TAP_REACH  = 14.0
@@ -258,8 +264,12 @@ def dac_array(canvas, left, width, length, placed):
 # ----------------------------------------------------------------------------
 # Driver rows
 # ----------------------------------------------------------------------------
-def fingers_for(width):
-    count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
+def finger_limit(device):
+    return RESAMPLE_FINGER if device.nodes[1] in RESAMPLE_GATES else MAX_FINGER
+
+
+def fingers_for(width, limit=MAX_FINGER):
+    count = max(1, math.ceil(width / limit - 1e-9))
     while abs(round(width / count / pieces.GRID) * pieces.GRID * count - width) > 1e-6:
         count += 1
     return count
@@ -330,7 +340,7 @@ def narrow_unit(canvas, model, finger, length, left, nets, name):
 
 def mos_maker(canvas, device):
     width, length = device.size("w") * 1e6, device.size("l") * 1e6
-    count = fingers_for(width)
+    count = fingers_for(width, finger_limit(device))
     drain, gate, source, body = device.nodes
     nets = (source, drain, gate, body)
     if width < 0.3:
@@ -348,7 +358,7 @@ def mos_maker(canvas, device):
 
 def frame_width(canvas, device):
     width = device.size("w") * 1e6
-    count = fingers_for(width)
+    count = fingers_for(width, finger_limit(device))
     return pieces.mos_frame(canvas, device.model, width / count, device.size("l") * 1e6, count)
 
 
@@ -361,7 +371,8 @@ def mixed_row(canvas, name, groups, left, extra=()):
     for devices in groups:
         pmos = "pmos" in devices[0].model
         kind, net = ("ntap1", "VDD") if pmos else ("ptap1", "VSS")
-        height = snap(max(device.size("w") * 1e6 / fingers_for(device.size("w") * 1e6) for device in devices))
+        height = snap(max(device.size("w") * 1e6 / fingers_for(device.size("w") * 1e6, finger_limit(device))
+                          for device in devices))
 
         def tap(left, kind=kind, net=net, height=height):
             return pieces.tap_unit(canvas, kind, 1.0, height, left, net, "tap")

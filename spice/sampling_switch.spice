@@ -27,10 +27,10 @@ Xtop_enable_p1          top_enable_s1      top_idle           VDD              V
 Xtop_enable_p2          top_enable         top_idle_late      top_enable_s1    VDD            sg13_lv_pmos w=0.9u   l=0.13u  $ NOR2 stack device
 Xtop_enable_n1          top_enable         top_idle           VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ small NOR2 pull-down, turn-off path
 Xtop_enable_n2          top_enable         top_idle_late      VSS              VSS            sg13_lv_nmos w=0.3u   l=0.13u  $ small NOR2 pull-down
-Xtop_buffer1_p          top_disable        top_enable         VDD              VDD            sg13_lv_pmos w=1u     l=0.13u  $ drives 6u of top_buffer2
-Xtop_buffer1_n          top_disable        top_enable         VSS              VSS            sg13_lv_nmos w=0.5u   l=0.13u  $ half the PMOS, equal edges
-Xtop_buffer2_p          top_gate           top_disable        VDD              VDD            sg13_lv_pmos w=4u     l=0.13u  $ drives 16u of stacked top switches
-Xtop_buffer2_n          top_gate           top_disable        VSS              VSS            sg13_lv_nmos w=2u     l=0.13u  $ half the PMOS, equal edges
+Xtop_buffer1_p          top_disable        top_enable         VDD              VDD            sg13_lv_pmos w=1.5u   l=0.13u  $ drives 12u of top_buffer2
+Xtop_buffer1_n          top_disable        top_enable         VSS              VSS            sg13_lv_nmos w=0.75u  l=0.13u  $ half the PMOS, equal edges
+Xtop_buffer2_p          top_gate           top_disable        VDD              VDD            sg13_lv_pmos w=8u     l=0.13u ng=2  $ drives 48u of stacked top switches
+Xtop_buffer2_n          top_gate           top_disable        VSS              VSS            sg13_lv_nmos w=4u     l=0.13u  $ half the PMOS, equal edges
 
 * ----------------------------------------------------------------------------
 * Bottom-plate switch timing
@@ -99,8 +99,8 @@ Xswitch_p1              BPP1               gate_p             VINP             V
 Xswitch_p0              BPP0               gate_p             VINP             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ 1 unit, kit minimum width
 Xswitch_p6              BPP6               gate_p             VINP             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ spare unit, kit minimum width
 
-Xtop_p1                 XP                 top_gate           top_mid_p        VSS            sg13_lv_nmos w=4u     l=0.13u  $ stack of two, 520 ohm at tt, a third of the leakage off X
-Xtop_p2                 top_mid_p          top_gate           VTOP             VSS            sg13_lv_nmos w=4u     l=0.13u  $ VTOP half of the stack
+Xtop_p1                 XP                 top_gate           top_mid_p        VSS            sg13_lv_nmos w=4u     l=0.13u  $ stack of two, 360 ohm at tt, small for the charge lost off X
+Xtop_p2                 top_mid_p          top_gate           VTOP             VSS            sg13_lv_nmos w=20u    l=0.13u ng=5  $ VTOP half, wide for RESAMPLE at ss_cold
 
 * ----------------------------------------------------------------------------
 * Bootstrap, n side
@@ -140,8 +140,8 @@ Xswitch_n1              BPN1               gate_n             VINN             V
 Xswitch_n0              BPN0               gate_n             VINN             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ 1 unit, kit minimum width
 Xswitch_n6              BPN6               gate_n             VINN             VSS            sg13_lv_nmos w=0.15u  l=0.13u  $ spare unit, kit minimum width
 
-Xtop_n1                 XN                 top_gate           top_mid_n        VSS            sg13_lv_nmos w=4u     l=0.13u  $ stack of two, 520 ohm at tt, a third of the leakage off X
-Xtop_n2                 top_mid_n          top_gate           VTOP             VSS            sg13_lv_nmos w=4u     l=0.13u  $ VTOP half of the stack
+Xtop_n1                 XN                 top_gate           top_mid_n        VSS            sg13_lv_nmos w=4u     l=0.13u  $ stack of two, 360 ohm at tt, small for the charge lost off X
+Xtop_n2                 top_mid_n          top_gate           VTOP             VSS            sg13_lv_nmos w=20u    l=0.13u ng=5  $ VTOP half, wide for RESAMPLE at ss_cold
 
 * ----------------------------------------------------------------------------
 * VTOP divider

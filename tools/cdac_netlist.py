@@ -35,7 +35,7 @@ TIERS = {
 }
 TIER_OF = {5: 'large', 4: 'medium'}
 
-# Drivers 0.25u PMOS and 0.1u NMOS per unit, resample gates 0.375u and 0.75u.
+# Drivers 0.25u PMOS and 0.1u NMOS per unit, resample gates 1.125u and 2.25u.
 # Below the MSB the plate route carries 100 to 250 fF, as much as 3 to 7 units,
 # so those drivers are sized for ROUTE_UNITS more than their own.
 ROUTE_UNITS = 4
@@ -47,8 +47,8 @@ def um(x):
 def loaded(units):   return units if units >= 32 else units + ROUTE_UNITS
 def driver_p(units): return um(0.25 * loaded(units))
 def driver_n(units): return um(0.1 * loaded(units))
-def gate_n(units):   return um(0.375 * units)
-def gate_p(units):   return um(0.75 * units)
+def gate_n(units):   return um(1.125 * units)
+def gate_p(units):   return um(2.25 * units)
 
 lines = []
 def out(s=''):
@@ -116,17 +116,21 @@ out()
 
 # ---------------------------------------------------------------- resample timing
 rule('Resample gate timing')
-out('* The gates to AOP and AON close about 0.8 ns after RESAMPLE rises, after')
-out('* the drivers let go, and open about 0.55 ns after it falls, 0.15 ns after')
-out('* the top switches.')
+out('* The gates to AOP and AON close after the drivers let go when RESAMPLE')
+out('* rises, and open after the top switches and before the drivers take hold')
+out('* when it falls. On the extracted cells at tt, at the middle of each swing,')
+out('* they close 0.84 ns after the drivers let go and open 0.88 ns after RESAMPLE')
+out('* falls, 0.17 ns after the top switches and 0.11 ns before the drivers take')
+out('* hold; the least of these gaps over the corners are 0.53, 0.10 and 0.08 ns,')
+out('* at ff_cold.')
 out()
-mos('Xresample_delay_p', 'resample_delay', 'RESAMPLE', 'VDD', 'VDD', 'pm', '0.6u', 'opens 0.15 ns after the top switch')
-mos('Xresample_delay_n', 'resample_delay', 'RESAMPLE', 'VSS', 'VSS', 'nm', '0.15u', 'slow fall sets the 0.8 ns')
+mos('Xresample_delay_p', 'resample_delay', 'RESAMPLE', 'VDD', 'VDD', 'pm', '0.5u', 'opens 0.17 ns after the top switch at tt')
+mos('Xresample_delay_n', 'resample_delay', 'RESAMPLE', 'VSS', 'VSS', 'nm', '0.15u', 'slow fall sets the closing delay')
 out(f'{"Xresample_delay_load":<24}{"resample_delay":<19}{"VSS":<19}cap_cmim w=5u l=5u  $ 38 fF delay load')
-mos('Xresample_nbuf_p', 'resample_on', 'resample_delay', 'VDD', 'VDD', 'pm', '4u', 'drives 48u of NMOS gate')
-mos('Xresample_nbuf_n', 'resample_on', 'resample_delay', 'VSS', 'VSS', 'nm', '2u', 'opening edge')
-mos('Xresample_pbuf_p', 'resample_gate_p', 'resample_on', 'VDD', 'VDD', 'pm', '8u', 'drives 96u of PMOS gate')
-mos('Xresample_pbuf_n', 'resample_gate_p', 'resample_on', 'VSS', 'VSS', 'nm', '3u', 'closing edge')
+mos('Xresample_nbuf_p', 'resample_on', 'resample_delay', 'VDD', 'VDD', 'pm', '12u', 'drives 144u of NMOS gate')
+mos('Xresample_nbuf_n', 'resample_on', 'resample_delay', 'VSS', 'VSS', 'nm', '6u', 'opening edge')
+mos('Xresample_pbuf_p', 'resample_gate_p', 'resample_on', 'VDD', 'VDD', 'pm', '24u', 'drives 288u of PMOS gate')
+mos('Xresample_pbuf_n', 'resample_gate_p', 'resample_on', 'VSS', 'VSS', 'nm', '9u', 'closing edge')
 out()
 
 # ---------------------------------------------------------------- bits
@@ -139,8 +143,9 @@ out('* plate has let go, on both sides. The enable inputs sit next to the stack'
 out('* outputs, because an inner node that they isolate is kicked past the rails')
 out('* by their edge.')
 out('* Drivers 0.25u PMOS and 0.1u NMOS per unit (200 ohm for the MSB), with four')
-out('* units more below the MSB for the plate route, resample gates 0.375u and 0.75u')
-out('* per unit (360 ohm at 0.54 V for the MSB). Gate sizes')
+out('* units more below the MSB for the plate route, resample gates 1.125u and 2.25u')
+out('* per unit in fingers of up to 6 um (90 ohm at 0.54 V for the MSB, 1.6 kohm at')
+out('* ss_cold, where both halves are near threshold). Gate sizes')
 out('* step with the load, for bit 5, bit 4 and the rest. Releases are held to')
 out('* 0.1 to 0.2 ns rather than made as fast as possible, because a faster one')
 out('* leaves more channel charge on the floating plate and kicks X further.')
@@ -188,13 +193,13 @@ for bit, units in UNITS:
     mos(f'Xup_{invert}_n{bit}_n' if bit != 6 else f'Xup_sense_p{bit}_n', up_n, down_p, 'VSS', 'VSS', 'nm', size['up_n'], 'senses the NMOS gate, sized in simulation for the gap')
     if first:
         up_note, down_note = '0.25 um per unit, 200 ohm for the MSB', '0.1 um per unit, 200 ohm for the MSB'
-        gate_n_note = '0.375 um per unit, 360 ohm for the MSB'
-        gate_p_note = '0.75 um per unit, 360 ohm for the MSB'
+        gate_n_note = '1.125 um per unit, 90 ohm for the MSB'
+        gate_p_note = '2.25 um per unit, 90 ohm for the MSB'
     else:
         route = '' if units >= 32 else f' and {ROUTE_UNITS} units for the route'
         up_note = f'driver, 0.25 um per unit{route}'
         down_note = f'driver, 0.1 um per unit{route}'
-        gate_n_note, gate_p_note = 'resample gate, 0.375 um per unit', 'resample gate, 0.75 um per unit'
+        gate_n_note, gate_p_note = 'resample gate, 1.125 um per unit', 'resample gate, 2.25 um per unit'
     mos(f'Xup_p{bit}', f'BPP{bit}', up_p, 'VREFP', 'VDD', 'pm', driver_p(units), up_note)
     mos(f'Xdown_p{bit}', f'BPP{bit}', down_p, 'VREFN', 'VSS', 'nm', driver_n(units), down_note)
     if bit != 6:

@@ -176,7 +176,7 @@ again on the last commit.
 the co-simulated benches, runs the measurement tests with pytest, runs `signoff
 run` on every configuration in signoff/, and prints signoff/pending. The
 configurations of the drawn cells run one after another on two cores beside the
-converter's on eight. `.ci/run` installs what the project needs and calls `make
+converter's on six. `.ci/run` installs what the project needs and calls `make
 test`. `make layout` draws every analog leaf cell into build/layout; the GDS is
 never committed. `make demo` draws the cells and runs adc_fast at the typical
 corner without mismatch samples.
@@ -246,9 +246,10 @@ in the PSP evaluation of the 947 extracted transistor fingers (doc/failures.rst
 ## 8 Open items
 
 Everything that is not met, not built or not run yet is listed in signoff/pending,
-which CI prints after every run. At this commit these are four plan budgets: the
-gaps between the top and bottom switch edges (up to 2.74 ns at ss_cold against
-1 ns), X's range (-0.098 to 0.811 V over the corners and crossings against -0.05
-to 0.75 V), the signed mean of the model's difference in the slow setting at
+which CI prints after every run. At this commit these are the drawn analog top,
+which is not built yet (its leaf cells are extracted and wired with estimated
+routes), and four plan budgets: the gaps between the top and bottom switch edges
+(up to 2.82 ns at ss_cold against 1 ns), X's range (-0.097 to 0.801 V over the
+corners and crossings against -0.05 to 0.75 V), the signed mean of the model's difference in the slow setting at
 ff_cold (-0.33 LSB against 0.25, one input of three 1 LSB apart), and the CI time
 (82.3 and 68.3 minutes against 30).

@@ -163,7 +163,7 @@ Power is taken from the supply, reference and bias currents of a whole-converter
 transient at the typical corner, averaged over the judged conversions.
 
 Table 4 gives the power of the two settings from the whole signoff run of CI on
-a clean clone of commit 9158f39 (every analog cell extracted), in adc_fast and
+a clean clone of commit 0bbd8b9 (every analog cell extracted), in adc_fast and
 adc_slow at tt. The sequencer's logic is simulated in Icarus and not counted.
 
 .. list-table:: Table 4. Power at tt, 1.2 V, 27 C
@@ -173,10 +173,10 @@ adc_slow at tt. The sequencer's logic is simulated in Icarus and not counted.
      - Power
      - Limit
    * - fast, 2 MS/s
-     - 1.411 mW
+     - 1.414 mW
      - 3 mW
    * - slow, 0.5 MS/s
-     - 0.278 mW
+     - 0.279 mW
      - 0.8 mW
 
 7 Real-number model
@@ -251,12 +251,13 @@ compare the model with the transistors at the corners only.
 7.3 Agreement and records
 -------------------------
 
-In the whole signoff run of CI on a clean clone of commit 9158f39 (every analog
-cell extracted) the model's SNDR for a 995.6 kHz sine at 2 MS/s was 60.34 to
-61.65 dB over the five corners, and 60.59 to 61.53 dB over the sixteen mismatch
+In the whole signoff run of CI on a clean clone of commit 0bbd8b9 (every analog
+cell extracted) the model's SNDR for a 995.6 kHz sine at 2 MS/s was 61.40 to
+61.68 dB over the five corners, and 60.50 to 61.60 dB over the sixteen mismatch
 samples (eight at tt and eight at ff_hot). The model's codes differed from the
-transistors' by at most 1 LSB at the six fast DC inputs and at the three slow ones,
-at every corner, and by 0 LSB at tt in both settings. The inputs of -0.40 and +0.40 V lie on code transitions, where a
+transistors' by 0 LSB at the six fast DC inputs at every corner and by at most
+1 LSB at the three slow ones (1 LSB at ff_hot), and by 0 LSB at tt in both
+settings. The inputs of -0.40 and +0.40 V lie on code transitions, where a
 difference of 1 LSB is expected from any residual error.
 
 The model's longer records are made by `make records` at the typical corner,
@@ -430,13 +431,13 @@ The plots in doc/plots were made by tools/plots.py from the runs named below.
      - Source
    * - spectrum.png
      - model output spectrum, 4096 conversions, 995.6 kHz at 2 MS/s
-     - model bench at tt, CI run on a clean clone of commit 9158f39
+     - model bench at tt, CI run on a clean clone of commit 0bbd8b9
    * - dnl_inl.png
      - model DNL and INL of both settings
      - `make records` on commit bf8a767
    * - residue_settling.png
      - differential output of the extracted amplifier through the characterisation's six conversions, fast setting
-     - amplifier characterisation of the model bench at tt, CI run on a clean clone of commit 9158f39
+     - amplifier characterisation of the model bench at tt, CI run on a clean clone of commit 0bbd8b9
    * - layout_core.png, layout_network.png, layout_phases.png, layout_cdac.png,
        layout_comparator.png, layout_sampling_switch.png
      - the drawn cells
@@ -450,7 +451,7 @@ The plots in doc/plots were made by tools/plots.py from the runs named below.
 
 Everything not met or not built is listed in signoff/pending, which CI prints after
 every run. Every row of the specification and of the project is met in the CI run
-of commit 9158f39, with every analog cell extracted. Table 8 lists the plan budgets
+of commit 0bbd8b9, with every analog cell extracted. Table 8 lists the plan budgets
 that are still open, with figures from that run unless the row names another.
 
 .. list-table:: Table 8. Open items
@@ -458,20 +459,23 @@ that are still open, with figures from that run unless the row names another.
 
    * - Item
      - Status
+   * - Drawn analog top
+     - not built: the leaf cells are drawn and extracted, and the converter's
+       benches wire them with the estimated routes of the floorplan
    * - Phase edge gaps
      - the bottom switches open 0.62 to 2.82 ns after the top switch over the five
-       corners (x_hold runs of this landing, extracted cells), against the plan's window of 0.5 to 1 ns; the order of
+       corners (x_hold), against the plan's window of 0.5 to 1 ns; the order of
        every edge holds, and two sizing attempts are in doc/failures.rst 7.3
    * - X range
      - -0.097 to 0.801 V over the corners and the thirteen crossings (x_hold and
        dac_step runs of this landing) against the plan's -0.05 to 0.75 V; the
        project's row of -0.15 V holds everywhere
    * - Signed mean of the model's difference
-     - -0.33 LSB in the slow setting at ff_cold against the 0.25 LSB aim, from one
-       of three inputs; 0 or within 0.17 LSB elsewhere
+     - -0.33 LSB in the slow setting at ff_hot against the 0.25 LSB aim, from one
+       of three inputs; 0 elsewhere
    * - 4 MS/s stretch row
-     - 10.1 LSB at ss_hot and 6.0 LSB at ss_cold against 2 LSB (stretch, gates
+     - 101.6 LSB at ss_hot and 2.6 LSB at ss_cold against 2 LSB (stretch, gates
        nothing)
    * - CI time
-     - 82.3 minutes and 580 CPU minutes on 8 cores (68.3 and 388 in the CI run of
+     - 101.3 minutes and 657 CPU minutes on 8 cores (68.3 and 388 in the CI run of
        commit e55ffff) against the 30-minute and 200 CPU-minute aims

@@ -460,8 +460,11 @@ typical corner, unless the entry names another corner or an extracted layout.
    stack five times as wide (20 um) with its buffers. The larger top switch made
    the resample gates open only 0.03 ns after it at ff_cold and ff_hot, so the
    delay device that times their release is 0.5 um wide instead of 0.6 um (0.10 ns
-   at ff_cold, 0.17 ns at tt). On the drawn cells the residue bench then gave
-   15.77 at ss_cold and 15.71 at ss_hot, fast, at the lowest of the three codes.
-   x_hold gave a droop of 0.024 to 0.170 LSB over the five corners (0.017 to 0.172
-   before) and edge gaps of 0.62 to 2.82 ns (0.61 to 2.74 before). The DAC is 7 um
-   taller and the switch 4 um wider.
+   at ff_cold, 0.17 ns at tt). In the CI run of commit 0bbd8b9, on the drawn
+   cells, the residue gain at the lowest of the three codes was 15.705 (ss_hot)
+   to 15.925 in the fast setting, 15.767 at ss_cold, and 15.871 or more in the
+   slow setting; x_hold gave a droop of 0.024 to 0.166 LSB (0.017 to 0.172 before)
+   and edge gaps of 0.62 to 2.82 ns (0.61 to 2.74 before). The 4 MS/s stretch
+   row, which gates nothing, went from 10.1 to 101.6 LSB at ss_hot (one input 104
+   codes off) and from 6.0 to 2.6 LSB at ss_cold; that was not examined further.
+   The DAC is 7 um taller and the switch 4 um wider.

@@ -97,25 +97,25 @@ parameters. The equations and the records are in doc/datasheet.rst.
 ## 4 Results
 
 Table 3 is the table that signoff wrote (spec/table.md) in the whole `signoff run`
-of CI on a clean clone of commit 9158f39, copied unchanged. Every analog leaf cell
+of CI on a clean clone of commit 0bbd8b9, copied unchanged. Every analog leaf cell
 is drawn, and every transistor row simulates the capacitance-only extraction of
 every cell that its bench instantiates, with the routes between the cells as
 estimated loads. The model rows come from the real-number model, characterised at
 the same corner on the extracted cells. donestep_adc ended SIGNOFF PASS in that
-run, with its three planted faults caught, and so did cdac, comparator and
-residue_amp.
+run, with its three planted faults caught, and so did cdac, comparator,
+residue_amp and sampling_switch.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| six DC inputs, fast setting, end-point gain and offset corrected, no trim | at most 2 | 0.3468 | LSB | ss_hot | 0.197 | 0.3468 | met |
-| three DC inputs, slow setting, end-point gain and offset corrected, no trim | at most 2 | 0.5788 | LSB | tt | 0.4211 | 0.5788 | met |
-| near-Nyquist sine at 2 MS/s on transistors, error after a sine fit | at most 2 | 0.724 | LSB | tt | 0.724 | 0.724 | met |
-| power in the fast setting, from a transient | at most 3 | 1.411 | mW | tt | 1.411 | 1.411 | met |
-| power in the slow setting, from a transient | at most 0.8 | 0.2779 | mW | tt | 0.2779 | 0.2779 | met |
-| the six fast-setting DC inputs converted at 4 MS/s | at most 2 | 10.079 | LSB | ss_hot | 0.2 | 10.079 | missed (stretch) |
-| residue gain, fast setting, 16 within 3% | at least 15.52, at most 16.48 | 15.545 |  | ss_cold fast=1 | 15.545 | 15.927 | met |
-| residue gain, slow setting, 16 within 3% | at least 15.52, at most 16.48 | 15.904 |  | ss_hot fast=0 | 15.904 | 15.972 | met |
-| settling to 1% of the final residue, fast setting | at most 125 | 80.34 | ns | ss_hot fast=1 | 45.68 | 80.34 | met |
+| six DC inputs, fast setting, end-point gain and offset corrected, no trim | at most 2 | 0.3462 | LSB | tt | 0.3457 | 0.3462 | met |
+| three DC inputs, slow setting, end-point gain and offset corrected, no trim | at most 2 | 0.5788 | LSB | ff_hot | 0.4211 | 0.5788 | met |
+| near-Nyquist sine at 2 MS/s on transistors, error after a sine fit | at most 2 | 0.4504 | LSB | tt | 0.4504 | 0.4504 | met |
+| power in the fast setting, from a transient | at most 3 | 1.4138 | mW | tt | 1.4138 | 1.4138 | met |
+| power in the slow setting, from a transient | at most 0.8 | 0.2788 | mW | tt | 0.2788 | 0.2788 | met |
+| the six fast-setting DC inputs converted at 4 MS/s | at most 2 | 101.63 | LSB | ss_hot | 0.2 | 101.63 | missed (stretch) |
+| residue gain, fast setting, 16 within 3% | at least 15.52, at most 16.48 | 15.705 |  | ss_hot fast=1 | 15.705 | 15.925 | met |
+| residue gain, slow setting, 16 within 3% | at least 15.52, at most 16.48 | 15.871 |  | ss_hot fast=0 | 15.871 | 15.968 | met |
+| settling to 1% of the final residue, fast setting | at most 125 | 83.08 | ns | ss_hot fast=1 | 48.42 | 83.08 | met |
 | differential loop phase margin, fast setting | at least 60 | 89.748 | deg | ff_hot fast=1 | 89.748 | 94.993 | met |
 | differential loop phase margin, slow setting | at least 60 | 88.396 | deg | ff_hot fast=0 | 88.396 | 89.663 | met |
 | common-mode loop phase margin, fast setting | at least 50 | 60.764 | deg | ss_cold fast=1 | 60.764 | 73.388 | met |
@@ -123,52 +123,43 @@ residue_amp.
 | index of the first conversion within 2 LSB of its settled code after a supply ramp | at most 2 | 1 |  | tt | 1 | 1 | met |
 | input-referred rms noise, an estimate from .noise | at most 1.5 | 0.22394 | mV | ff_hot | 0.15435 | 0.22394 | met |
 | input offset under mismatch, untrimmed, mean plus and minus 3 sigma | at least -15, at most 15 | 5.792 | mV | tt, 3sigma of 30 samples | -5.242 | 5.792 | met |
-| model SNDR, near-Nyquist input at 2 MS/s | at least 56 | 60.342 | dB | ss_cold | 60.342 | 61.654 | met |
-| model SNDR with every block's mismatch drawn, near-Nyquist input at 2 MS/s | at least 56 | 60.591 | dB | tt sample 8 | 60.591 | 61.528 | met |
-| model SNDR, near-Nyquist input at 2 MS/s | at least 59 | 60.342 | dB | ss_cold | 60.342 | 61.654 | met (stretch) |
-| largest difference of model and transistor codes at the fast DC inputs | at most 1 | 1 | LSB | ss_hot | 0 | 1 | met |
-| largest difference of model and transistor codes at the slow DC inputs | at most 1 | 1 | LSB | ff_cold | 0 | 1 | met |
+| model SNDR, near-Nyquist input at 2 MS/s | at least 56 | 61.395 | dB | ss_hot | 61.395 | 61.681 | met |
+| model SNDR with every block's mismatch drawn, near-Nyquist input at 2 MS/s | at least 56 | 61.032 | dB | tt sample 4 | 61.032 | 61.596 | met |
+| model SNDR, near-Nyquist input at 2 MS/s | at least 59 | 61.395 | dB | ss_hot | 61.395 | 61.681 | met (stretch) |
+| largest difference of model and transistor codes at the fast DC inputs | at most 1 | 0 | LSB | tt | 0 | 0 | met |
+| largest difference of model and transistor codes at the slow DC inputs | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met |
 | self-checking bench of the sequencer around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 3.4626 | ns | tt | 3.4626 | 3.4626 | met |
 | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.0986 | ns | tt | 0.0986 | 0.0986 | met |
 | violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
-| residue gain for residues of 25.5 mV, the coarse error the redundancy must absorb | at least 15.52, at most 16.48 | 15.648 |  | ss_hot fast=1 | 15.648 | 15.971 | met |
+| residue gain for residues of 25.5 mV, the coarse error the redundancy must absorb | at least 15.52, at most 16.48 | 15.718 |  | ss_hot fast=1 | 15.718 | 15.97 | met |
 | input offset under mismatch at every corner, mean plus and minus 3 sigma | at least -15, at most 15 | 7.0797 | mV | ff_hot, 3sigma of 30 samples | -6.5297 | 7.0797 | met |
-| six fast DC inputs on four fixed-seed mismatch samples, every sample within the limit | at most 2 | 0.6538 | LSB | tt sample 2 | 0.3462 | 0.6538 | met |
-| residue amplifier input-referred offset under mismatch, mean plus and minus 3 sigma | at least -4, at most 4 | -1.9622 | mV | tt fast=1 quick=1, 3sigma of 12 samples | -1.9622 | 1.8433 | met |
-| charge lost off the top plates over the coarse search of +-0.80 V | at most 0.25 | 0.17191 | LSB | ff_hot | 0.017078 | 0.17191 | met |
-| lowest top-plate level through the coarse search of +-0.80 V | at least -0.15 | -0.069704 | V | ff_cold | -0.069704 | -0.048011 | met |
-| largest bit-weight error of the DAC from top-plate charge steps, eight fixed-seed samples | at most 0.5 | 0.20624 | LSB | tt sample 8 | 0.078638 | 0.20624 | met |
+| six fast DC inputs on four fixed-seed mismatch samples, every sample within the limit | at most 2 | 0.825 | LSB | tt sample 2 | 0.3462 | 0.825 | met |
+| residue amplifier input-referred offset under mismatch, mean plus and minus 3 sigma | at least -4, at most 4 | -1.4825 | mV | tt fast=1 quick=1, 3sigma of 12 samples | -1.4825 | 1.2692 | met |
+| charge lost off the top plates over the coarse search of +-0.80 V | at most 0.25 | 0.16619 | LSB | ss_cold | 0.023809 | 0.16619 | met |
+| lowest top-plate level through the coarse search of +-0.80 V | at least -0.15 | -0.066076 | V | ff_cold | -0.066076 | -0.047146 | met |
+| largest bit-weight error of the DAC from top-plate charge steps, eight fixed-seed samples | at most 0.5 | 0.17475 | LSB | tt sample 5 | 0.069932 | 0.17475 | met |
 | device voltages beyond the kit's lv limits with SWSOA on, waived main-switch gate-to-bulk excluded | at most 0 | 0 |  | tt | 0 | 0 | met |
-| model SNDR near Nyquist at 2 MS/s, eight fixed-seed samples of every block's mismatch at the leakage corner | at least 56 | 60.591 | dB | tt sample 8 | 60.591 | 61.528 | met |
+| model SNDR near Nyquist at 2 MS/s, eight fixed-seed samples of every block's mismatch at the leakage corner | at least 56 | 60.502 | dB | ff_hot sample 4 | 60.502 | 61.596 | met |
 
 The 4 MS/s stretch row gates nothing and is printed as missed: at 80 MHz the
-conversions break down at ss_hot (10.1 LSB) and ss_cold (6.0 LSB), where the
-comparator needs 7.5 to 8.7 ns to resolve 100 uV (comp_speed) against a 6.25 ns
-half clock. adc_fast prints the uncorrected gain error, 0.06% at tt. The residue
-gain in the fast setting is 15.545 at ss_cold, 0.16% above its floor. Table 3a
-gives the rows of the drawn cells' own configurations in the same run.
+conversions break down at ss_hot (101.6 LSB, one input 104 codes off) and ss_cold
+(2.6 LSB), where the comparator needs 7.5 to 8.7 ns to resolve 100 uV
+(comp_speed) against a 6.25 ns half clock. adc_fast prints the uncorrected gain
+error, 0.06% at tt. The residue gain is the lowest over the coarse codes 1, 32
+and 62; in the fast setting it is 15.705 at ss_hot, 1.2% above its floor. Table
+3a gives the rows of the drawn cells' own configurations in the same run.
 
 | Configuration | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|---|
-| cdac | residue gain with the extracted DAC, fast setting | 15.52 to 16.48 | 15.545 | ss_cold | met |
-| cdac | largest bit-weight error before mismatch | at most 0.1 LSB | 0.0588 LSB | ff_hot | met |
+| cdac | residue gain with the extracted DAC, fast setting | 15.52 to 16.48 | 15.705 | ss_hot | met |
+| cdac | largest bit-weight error before mismatch | at most 0.1 LSB | 0.0584 LSB | ff_hot | met |
 | cdac | X load beyond its units, larger side | at most 10% | 9.44% | ff_cold | met |
-| cdac | XP against XN load | at most 1% | 0.296% | ff_hot | met |
+| cdac | XP against XN load | at most 1% | 0.299% | ff_hot | met |
 | comparator | offset under mismatch, 3 sigma of 30 samples | -15 to 15 mV | 5.792 mV | tt | met |
 | residue_amp | differential phase margin, both settings | at least 60 deg | 88.40 deg | ff_hot, slow | met |
-| sampling_switch | near-Nyquist sine, error after a sine fit | at most 2 LSB | 0.724 LSB | tt | met (separate run, below) |
-
-In that run the sampling_switch configuration ended SIGNOFF FAIL: its adc_sine at
-tt had not finished after 30 minutes, because the converter's configuration ran
-on eight cores beside it and every run was slowed. The converter's own adc_sine at
-tt gave 0.724 LSB in the same run. The converter's configuration is back on six
-cores and adc_sine has a 60-minute time-out. The sampling_switch configuration
-was then run alone (`signoff run -j 2 signoff/sampling_switch.toml` after `make rtl
-layout`) on a clean clone of commit 7444799 with an empty HOME, beside `make skew`
-on four cores: SIGNOFF PASS in 21.9 minutes, 0.724 LSB. The whole CI was not run
-again on the last commit.
+| sampling_switch | near-Nyquist sine, error after a sine fit | at most 2 LSB | 0.450 LSB | tt | met |
 
 ## 5 Commands
 
@@ -210,38 +201,39 @@ The project needs the following tools on the machine.
 Each ngspice run is single-threaded. In CI the converter's configuration runs on
 six cores and the four cell configurations one after another on two. Table 4
 gives the time of every bench's runs of donestep_adc in the CI run of commit
-9158f39, from the times of the files in each run folder (`python3
+0bbd8b9, from the times of the files in each run folder (`python3
 tools/bench_cpu.py`), so it includes the slowing of runs sharing the machine. The
 commands model, adc_fast and adc_slow include their block characterisations. That
-run had the converter's configuration on eight cores beside the cells' two, and
-for its last 20 minutes `make demo` on a fresh clone beside it. It took 82.3
-minutes and 580 CPU minutes, against 68.3 minutes and 388 CPU minutes for the CI
-run of commit e55ffff on six cores, so the eight-core setting was taken back. The
-cell configurations took 27.1 (cdac), 8.6 (comparator) and 11.6 (residue_amp) CPU
-minutes of benches; sampling_switch timed out (section 4). Both runs are over the
-30-minute and 200 CPU-minute aims. A profile of adc_fast at tt puts 65% of its CPU
-in the PSP evaluation of the 947 extracted transistor fingers (doc/failures.rst
-7.4).
+run took 101.3 minutes, and the machine was busy for 657 CPU minutes (from
+/proc/stat, with nothing else running), against 68.3 minutes and 388 CPU minutes
+for the CI run of commit e55ffff, which had fewer benches. The residue bench runs
+eight conversions at three coarse codes, twice the four it ran at one code; it
+took 82.4 CPU minutes here against 53.3 in the CI run of commit 9158f39. The cell
+configurations took 44.8 (cdac, 40.1 of it the residue bench), 6.0 (comparator),
+8.3 (residue_amp) and 24.1 (sampling_switch) CPU minutes of benches. The runs are
+over the 30-minute and 200 CPU-minute aims. A profile of adc_fast at tt puts 65%
+of its CPU in the PSP evaluation of the 947 extracted transistor fingers
+(doc/failures.rst 7.4).
 
 | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| adc_fast | 9 | 141.1 | 19.7 |
-| adc_slow | 5 | 81.9 | 18.6 |
-| model | 21 | 77.8 | 4.7 |
-| adc_fast4 | 5 | 66.0 | 15.8 |
-| residue | 22 | 53.3 | 4.5 |
-| comp_offset | 150 | 45.6 | 0.5 |
-| startup | 5 | 43.5 | 10.1 |
-| adc_sine | 1 | 28.5 | 28.5 |
-| amp_loop | 10 | 11.9 | 1.6 |
-| dac_weights | 8 | 8.2 | 1.2 |
-| x_hold | 5 | 5.5 | 1.2 |
-| switch_soa | 5 | 4.3 | 1.0 |
-| flow | 1 | 3.8 | 3.8 |
+| adc_fast | 9 | 137.2 | 19.5 |
+| residue | 22 | 82.4 | 7.9 |
+| adc_slow | 5 | 68.1 | 15.9 |
+| model | 21 | 67.7 | 3.8 |
+| adc_fast4 | 5 | 49.3 | 11.4 |
+| startup | 5 | 37.0 | 7.6 |
+| comp_offset | 150 | 36.1 | 0.4 |
+| adc_sine | 1 | 21.6 | 21.6 |
+| amp_loop | 10 | 9.8 | 1.4 |
+| dac_weights | 8 | 9.1 | 1.2 |
+| x_hold | 5 | 5.1 | 1.2 |
+| switch_soa | 5 | 5.0 | 1.1 |
+| flow | 1 | 2.6 | 2.6 |
 | comp_noise | 5 | 0.2 | 0.1 |
 | logic_bench | 1 | 0.0 | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 |
-| all | 254 | 571.6 | |
+| all | 254 | 531.3 | |
 
 ## 8 Open items
 
@@ -250,6 +242,6 @@ which CI prints after every run. At this commit these are the drawn analog top,
 which is not built yet (its leaf cells are extracted and wired with estimated
 routes), and four plan budgets: the gaps between the top and bottom switch edges
 (up to 2.82 ns at ss_cold against 1 ns), X's range (-0.097 to 0.801 V over the
-corners and crossings against -0.05 to 0.75 V), the signed mean of the model's difference in the slow setting at
-ff_cold (-0.33 LSB against 0.25, one input of three 1 LSB apart), and the CI time
-(82.3 and 68.3 minutes against 30).
+corners and crossings against -0.05 to 0.75 V), the signed mean of the model's
+difference in the slow setting at ff_hot (-0.33 LSB against 0.25, one input of
+three 1 LSB apart), and the CI time (101.3 minutes against 30).

@@ -472,8 +472,8 @@ table gives the case, its severity, the fix and the run that covers it.
      - The description claims the amplifier's gain only within half a coarse LSB.
      - residue_gain_wide
    * - 49
-     - Residue gain 15.40 at D1 = 1 and 62, ss_cold, fast: RESAMPLE charges the
-       plates through weak resample gates and top switches.
+     - Residue gain 15.40 at D1 = 1 and 62, ss_cold, fast (residue bench, extracted
+       cells): RESAMPLE charges the plates through weak gates and top switches.
      - moderate
      - Resample gates 3x, VTOP half of the top switch 5x as wide (doc/failures.rst
        7.8).

@@ -440,8 +440,8 @@ typical corner, unless the entry names another corner or an extracted layout.
 
 7.8 Residue gain below its floor at the end coarse codes
    The residue bench held the coarse code at D1 = 32 alone. Run at D1 = 1 and 62
-   as well, it gave 15.403 and 15.398 at ss_cold in the fast setting, against
-   15.545 at D1 = 32 and the floor of 15.52. Cause: in RESAMPLE each bottom plate
+   as well on the extracted cells before the fix (signoff sim, ss_cold, fast), it
+   gave 15.403 and 15.398, against 15.545 at D1 = 32 and the floor of 15.52. Cause: in RESAMPLE each bottom plate
    charges from its code level to the amplifier output through a resample gate and
    the top switch in series, and at 1.08 V and -40 C both are weak near 0.55 V
    and 0.3 V. At the end codes nearly every plate of a side starts at one
